@@ -1,0 +1,134 @@
+"""Whole-macro transient: wake-up from a zero state, then 256 bits of a DC input at +0.5 of full scale."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, netlists, rawfile
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 1 / 2.56e6
+BITS = 256
+INPUT = 0.5                     # of full scale
+RELEASE = 1e-6                  # PD held high first, so the sequencer starts from its reset
+STOP = RELEASE + 20e-6 + (BITS + 2) * PERIOD
+
+SAVED = ["v(pd)", "v(clk)", "v(valid)", "v(dout)", "v(xdut.ph1)", "v(xdut.ph2)", "v(xdut.d)",
+         "v(xdut.v1p)", "v(xdut.v1n)", "i(vdda)", "i(vddd)", "i(vrefp_src)", "i(vrefn_src)"]
+
+STIMULUS = """
+* SUPPLIES
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vdd}}
+
+* REFERENCES
+vrefp_src vrefp_s 0 {{vrefp}}
+rrefp vrefp_s vrefp 10
+crefp vrefp 0 100p
+vrefn_src vrefn_s 0 {{vrefn}}
+rrefn vrefn_s vrefn 10
+crefn vrefn 0 100p
+
+* INPUT
+vinp_src vinp_s 0 {{vcmi + {half} * (vrefp - vrefn)}}
+rinp vinp_s vinp 1k
+vinn_src vinn_s 0 {{vcmi - {half} * (vrefp - vrefn)}}
+rinn vinn_s vinn 1k
+
+* CLOCK AND POWER-DOWN
+vclk_src clk_s 0 pulse(0 {{vdd}} 0 1n 1n {width} {period})
+rclk clk_s clk 50
+vpd_src pd_s 0 pwl(0 0 5n 0 6n {{vdd}} {release} {{vdd}} {release_end} 0)
+rpd pd_s pd 50
+
+xdut vinp vinn vrefp vrefn clk pd dout valid vdda 0 vddd 0 sunwake_top
+
+* LOADS
+xload_dout dout 0 0 vddd vddd dout_load sky130_fd_sc_hd__buf_1
+xload_valid valid 0 0 vddd vddd valid_load sky130_fd_sc_hd__buf_1
+
+.save {saved}
+.tran 0.5n {stop} uic
+"""
+
+
+def deck(header, cells, folder, sequencer):
+    """The bench deck, and the files it includes, written into folder."""
+    top = (ROOT / "cells/sunwake_top.spice").read_text()
+    view = netlists.with_root(Path(sequencer).read_text(), ROOT)
+    (folder / "sequencer.spice").write_text(view)
+    (folder / "kit_cells.spice").write_text(netlists.kit_cells([Path(cells).read_text(), top, view, STIMULUS]))
+    stimulus = STIMULUS.format(half=INPUT / 2, width=f"{PERIOD / 2 - 1e-9:.6g}", period=f"{PERIOD:.9g}",
+                               release=f"{RELEASE:.6g}", release_end=f"{RELEASE + 1e-9:.6g}",
+                               stop=f"{STOP:.6g}", saved=" ".join(SAVED))
+    text = "\n".join([
+        "* sunwake system bench",
+        f'.include "{header}"',
+        f'.include "{cells}"',
+        '.include "kit_cells.spice"',
+        f'.include "{ROOT / "cells/sunwake_top.spice"}"',
+        '.include "sequencer.spice"',
+        stimulus,
+        ".end",
+    ])
+    path = folder / "system.sp"
+    path.write_text(text)
+    return path
+
+
+def figures(waves, vdd, vrefp, vrefn):
+    time = waves["time"]
+    wake = measure.wake_us(time, waves["v(pd)"], waves["v(valid)"], vdd)
+    ready = RELEASE + wake * 1e-6
+    stream = measure.bits(time, waves["v(dout)"], waves["v(clk)"], vdd, after=ready, count=BITS)
+    edges = measure.crossings(time, waves["v(clk)"], vdd / 2)
+    edges = edges[edges > ready][:BITS]
+    start, stop = edges[0], edges[-1]
+    power = measure.average_power_uw(time, start, stop, [
+        (vdd, waves["i(vdda)"]), (vdd, waves["i(vddd)"]), (vrefp, waves["i(vrefp_src)"]), (vrefn, waves["i(vrefn_src)"])])
+    opened, closed = measure.dac_margins_ns(time, waves["v(xdut.ph1)"], waves["v(xdut.ph2)"], waves["v(xdut.d)"], vdd, start=ready)
+    inside = (time >= start) & (time <= stop)
+    v1 = waves["v(xdut.v1p)"] - waves["v(xdut.v1n)"]
+    return {
+        "wake_us": wake,
+        "mean_error_pct": measure.mean_error_pct(stream, INPUT),
+        "bit_mean": float(np.mean(2.0 * stream - 1.0)),
+        "power_uw": power,
+        "dac_open_margin_ns": opened,
+        "dac_close_margin_ns": closed,
+        "v1_mean_mv": float(np.trapezoid(v1[inside], time[inside]) / (time[inside][-1] - time[inside][0]) * 1e3),
+    }
+
+
+def main():
+    try:
+        header, cells, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        vdd, vrefp, vrefn = (float(os.environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VREFP", "SIGNOFF_VREFN"))
+    except KeyError as missing:
+        sys.exit(f"system: {missing} is not set; run this bench through signoff")
+    folder = Path(folder)
+    sequencer = ROOT / "rtl/sunwake_seq_cosim.spice"
+    path = deck(header, cells, folder, sequencer)
+    raw = folder / "system.raw"
+    raw.unlink(missing_ok=True)
+    with open(folder / "ngspice.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "-r", str(raw), str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    if done.returncode != 0 or not raw.exists():
+        sys.exit(f"system: ngspice failed (exit {done.returncode}); see {folder / 'ngspice.log'}")
+    for line in text.splitlines():
+        if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower():
+            sys.exit(f"system: ngspice reported '{line.strip()}'; see {folder / 'ngspice.log'}")
+    try:
+        values = figures(rawfile.read(raw), vdd, vrefp, vrefn)
+    except (measure.MeasureError, rawfile.RawError, KeyError) as error:
+        sys.exit(f"system: {error}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
