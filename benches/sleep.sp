@@ -1,9 +1,7 @@
 sunwake sleep current after power-down from conversion
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/sunwake_top.spice
 .include build/seq/sunwake_seq_gates.spice
 
-.param vdd=1.8 vrefp=1.4 vrefn=0.4 vcmi=0.9
 .param period=390.625n
 
 * SUPPLIES

@@ -3,6 +3,7 @@
 import os
 import subprocess
 import sys
+import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,7 @@ BITS = 256
 INPUT = 0.5                     # of full scale
 RELEASE = 1e-6                  # PD held high first, so the sequencer starts from its reset
 STOP = RELEASE + 20e-6 + (BITS + 2) * PERIOD
+WAKE_CYCLES = 31                # synchroniser, bias wait, reset and settle, plus one
 
 SAVED = ["v(pd)", "v(clk)", "v(valid)", "v(dout)", "v(xdut.ph1)", "v(xdut.ph2)", "v(xdut.d)",
          "v(xdut.v1p)", "v(xdut.v1n)", "i(vdda)", "i(vddd)", "i(vrefp_src)", "i(vrefn_src)"]
@@ -55,7 +57,7 @@ xload_valid valid 0 0 vddd vddd valid_load sky130_fd_sc_hd__buf_1
 """
 
 
-def deck(header, cells, folder, sequencer):
+def deck(header, cells, folder, sequencer, stop=STOP):
     """The bench deck, and the files it includes, written into folder."""
     top = (ROOT / "cells/sunwake_top.spice").read_text()
     view = netlists.with_root(Path(sequencer).read_text(), ROOT)
@@ -63,7 +65,7 @@ def deck(header, cells, folder, sequencer):
     (folder / "kit_cells.spice").write_text(netlists.kit_cells([Path(cells).read_text(), top, view, STIMULUS]))
     stimulus = STIMULUS.format(half=INPUT / 2, width=f"{PERIOD / 2 - 1e-9:.6g}", period=f"{PERIOD:.9g}",
                                release=f"{RELEASE:.6g}", release_end=f"{RELEASE + 1e-9:.6g}",
-                               stop=f"{STOP:.6g}", saved=" ".join(SAVED))
+                               stop=f"{stop:.6g}", saved=" ".join(SAVED))
     text = "\n".join([
         "* sunwake system bench",
         f'.include "{header}"',
@@ -111,21 +113,32 @@ def main():
         sys.exit(f"system: {missing} is not set; run this bench through signoff")
     folder = Path(folder)
     sequencer = ROOT / "rtl/sunwake_seq_cosim.spice"
-    path = deck(header, cells, folder, sequencer)
+
+    # A timing slice stops a given number of conversion cycles after the wake-up and measures
+    # nothing but its own run time.
+    slice_cycles = os.environ.get("SUNWAKE_SLICE_CYCLES")
+    stop = STOP if slice_cycles is None else RELEASE + (WAKE_CYCLES + int(slice_cycles)) * PERIOD
+    path = deck(header, cells, folder, sequencer, stop)
     raw = folder / "system.raw"
     raw.unlink(missing_ok=True)
+    started = clock.monotonic()
     with open(folder / "ngspice.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "-r", str(raw), str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    seconds = clock.monotonic() - started
     text = (folder / "ngspice.log").read_text(errors="replace")
     if done.returncode != 0 or not raw.exists():
         sys.exit(f"system: ngspice failed (exit {done.returncode}); see {folder / 'ngspice.log'}")
     for line in text.splitlines():
         if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower():
             sys.exit(f"system: ngspice reported '{line.strip()}'; see {folder / 'ngspice.log'}")
+    if slice_cycles is not None:
+        print(f"sim_seconds = {seconds:.1f}")
+        return
     try:
         values = figures(rawfile.read(raw), vdd, vrefp, vrefn)
     except (measure.MeasureError, rawfile.RawError, KeyError) as error:
         sys.exit(f"system: {error}")
+    values["sim_seconds"] = seconds
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 
