@@ -13,7 +13,9 @@ module sunwake_seq #(
   output logic VALID
 );
 
-  localparam int unsigned COUNT_WIDTH = $clog2(BIAS_CYCLES);
+  localparam int unsigned LONGER_STEP = (BIAS_CYCLES > RESET_CYCLES) ? BIAS_CYCLES : RESET_CYCLES;
+  localparam int unsigned LONGEST_STEP = (LONGER_STEP > SETTLE_CYCLES) ? LONGER_STEP : SETTLE_CYCLES;
+  localparam int unsigned COUNT_WIDTH = $clog2(LONGEST_STEP);
 
   logic                   release_meta;  // first synchroniser stage
   logic [COUNT_WIDTH-1:0] count;
@@ -22,8 +24,8 @@ module sunwake_seq #(
   logic                   settle_done;
 
   // PD RELEASE SYNCHRONISER
-  // EN_BIAS is the second stage. PD clears every flop at once, and only its release is
-  // synchronised, so no flop but release_meta sees its D move when the reset lifts.
+  // EN_BIAS is the second stage. Every other flop holds its D equal to its reset value until
+  // EN_BIAS rises, so only release_meta can see the release of PD as a recovery violation.
   always_ff @(posedge CLK or posedge PD)
     if (PD) begin
       release_meta <= 1'b0;
