@@ -1,0 +1,98 @@
+.subckt sunwake_bias EN VREFN VBP1 VBP2 VOCM1 VOCM2 VY VDDA VSSA
+
+* ENABLE
+xeninv EN VSSA VSSA VDDA VDDA ENB sky130_fd_sc_hd__inv_1
+xenbuf ENB VSSA VSSA VDDA VDDA ENA sky130_fd_sc_hd__inv_1
+
+* CONSTANT-GM CORE
+* VBP1 is the core's own PMOS gate. The core devices are half a unit at half the current, so a unit
+* device on VBP1 carries 5 uA.
+xmp1 NBIAS VBP1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit, 2.5 uA
+xmp2 VBP1 VBP1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit, 2.5 uA
+xmn1 NBIAS NBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for matching
+xmn2 VBP1 NBIAS NR VSSA sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ K = 4
+xres NR VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=45.9 $ sets 5 uA a unit at tt
+xcvbp1 VBP1 VDDA sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ holds VBP1 against tail kickback
+
+* START-UP
+* The pull-up draws about 0.5 uA for as long as the bias runs.
+xms1 START ENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up
+xms2 START NBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ releases start-up
+xms3 VBP1 START NBIAS VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick current
+xms4 START ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off in power-down
+
+* POWER-DOWN
+xpd1 VBP1 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VBP1 to VDDA
+xpd2 VBP2 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VBP2 to VDDA
+xpd3 NBIAS ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ core off
+
+* VBP2 BRANCH
+xmp3 VBP2 VBP2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit device, 1.25 uA
+xmn3 VBP2 NBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.8 l=2 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ 1.25 uA, trimmed for the VDS mismatch
+xcvbp2 VBP2 VDDA sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ holds VBP2 against tail kickback
+
+* LADDER FROM VREFN
+* Triode NMOS with gates at the enable, so the ladder draws nothing from VREFN in power-down.
+* The upper devices see less overdrive and are widened to keep the taps at 1/2 and 5/8 of VREFN.
+xld8 VREFN ENA L7 VSSA sky130_fd_pr__nfet_01v8 w=0.57 l=20 ad=0.17 as=0.17 pd=1.72 ps=1.72 $ top, least overdrive
+xld7 L7 ENA L6 VSSA sky130_fd_pr__nfet_01v8 w=0.54 l=20 ad=0.16 as=0.16 pd=1.66 ps=1.66 $ widened for overdrive
+xld6 L6 ENA VOCM2_REF VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ widened for overdrive
+xld5 VOCM2_REF ENA VY_REF VSSA sky130_fd_pr__nfet_01v8 w=0.48 l=20 ad=0.14 as=0.14 pd=1.54 ps=1.54 $ widened for overdrive
+xld4 VY_REF ENA L3 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, long
+xld3 L3 ENA L2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, long
+xld2 L2 ENA L1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, long
+xld1 L1 ENA VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, long
+
+* BUFFERS
+xbuf1 VREFN VOCM1 VBP2 VDDA VSSA sunwake_bias_buffer
+xbuf2 VOCM2_REF VOCM2 VBP2 VDDA VSSA sunwake_bias_buffer
+xbuf3 VY_REF VY VBP2 VDDA VSSA sunwake_bias_buffer
+
+* DECOUPLING
+xcvocm1 VOCM1 VSSA sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF
+xcvocm2 VOCM2 VSSA sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF
+xcvy VY VSSA sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, takes the C_A and C_B plate charge
+
+* WIRE LOADS
+cw_en EN VSSA 5f
+cw_enb ENB VSSA 5f
+cw_ena ENA VSSA 10f
+cw_vrefn VREFN VSSA 10f
+cw_vbp1 VBP1 VSSA 10f
+cw_vbp2 VBP2 VSSA 10f
+cw_nbias NBIAS VSSA 10f
+cw_nr NR VSSA 5f
+cw_start START VSSA 2f
+cw_l7 L7 VSSA 2f
+cw_l6 L6 VSSA 2f
+cw_vocm2_ref VOCM2_REF VSSA 5f
+cw_vy_ref VY_REF VSSA 5f
+cw_l3 L3 VSSA 2f
+cw_l2 L2 VSSA 2f
+cw_l1 L1 VSSA 2f
+cw_vocm1 VOCM1 VSSA 20f
+cw_vocm2 VOCM2 VSSA 20f
+cw_vy VY VSSA 20f
+.ends
+
+.subckt sunwake_bias_buffer IN OUT VBP VDDA VSSA
+
+* INPUT STAGE
+xtail TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit, 0.6 uA
+xfb MIRROR OUT TAIL TAIL sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, well at source
+xin GATE IN TAIL TAIL sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, well at source
+xmd MIRROR MIRROR VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, low offset
+xmo GATE MIRROR VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, low offset
+
+* OUTPUT STAGE
+* The NMOS sinks whatever the integrators push in, the PMOS sources at most 2.5 uA.
+xsink OUT GATE VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink, about 70 uS
+xsource OUT VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units, 2.5 uA
+xcc GATE OUT sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF Miller, stable with 10 pF at OUT
+
+* WIRE LOADS
+cw_tail TAIL VSSA 5f
+cw_mirror MIRROR VSSA 5f
+cw_gate GATE VSSA 5f
+cw_out OUT VSSA 5f
+.ends

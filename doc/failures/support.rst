@@ -1,0 +1,62 @@
+Bias, comparator, DAC and phases: failures met at tt
+=====================================================
+
+Bias start-up pull-up out of the model range
+--------------------------------------------
+
+The first start-up pull-up was a pfet_01v8 with L = 50 um, and ngspice stopped with
+"could not find a valid modelname". The kit's pfet_01v8 bins end at L = 20 um, so the pull-up is
+now W = 0.42 L = 20.
+
+Start-up node left high
+-----------------------
+
+With the core running, the node that gates the kick device stayed at 0.72 V for the larger
+resistor values, because the release device (W = 1 L = 1) could not hold it against the pull-up.
+The kick device then added current to the core. The release device is now W = 4 L = 0.5, and the
+node sits below 10 mV.
+
+Reference followers too weak for their loads
+--------------------------------------------
+
+The first VOCM1, VOCM2 and VY buffers were five-transistor unity followers. A follower sinks at
+most its tail current, its input pair ran in moderate inversion, and the output mirror device sat
+at VDS = 0.2 V, so VY moved by about 30 mV per uA of load and VOCM1 by about 60 mV per uA. The
+buffer now has a second stage: an NMOS sink driven by the five-transistor stage, a two-unit PMOS
+source (2.5 uA) and a 2 pF Miller capacitor. The levels move by under 1 mV from no load to 1 uA.
+
+Ladder taps low
+---------------
+
+With eight equal triode NMOS from VREFN, the taps came out at 0.179 V and 0.229 V, because the
+upper devices see less gate overdrive and more body effect. The upper four devices are widened
+(0.48 to 0.57 um), which puts the buffered levels at 0.200 V and 0.250 V at tt. The ratio still
+moves with supply and threshold, and it has not been run at the other corners yet.
+
+VBP2 current low
+----------------
+
+The quarter-width mirror gave 0.94 uA instead of 1.25 uA in the unit device, because its VDS and
+the diode's differ. The mirror device is trimmed to W = 1.8 um for 1.23 uA at tt.
+
+Open: reference start-up overshoot
+----------------------------------
+
+From a zero state the buffer outputs are charged by their PMOS sources before the Miller stage has
+turned the sinks on. VOCM1 and VOCM2 overshoot to about 0.58 V and VY to about 0.43 V, and all
+three are within 5 mV of their final values 4.4 us after EN rises. This is within the wake-up
+wait of the sequencer, but it is not mended.
+
+Phase generator too heavy for the whole-macro run
+-------------------------------------------------
+
+The first phase generator made its non-overlap delays from 72 kit delay cells (about 3.6 ns per
+block of eight). It held 660 of the macro's 1040 transistors, and every stage put its own edge on
+the time axis, so the whole-macro transient ran at about 2 minutes per microsecond of conversion.
+Each delay is now a kit inverter slewing a MIM capacitor, followed by a second inverter that
+restores the edge (0.2 pF for the short delays, 0.8 pF for the PH2 to PH1 feedback). The gaps at
+tt are 7.0 ns (PH2 falling to PH1 rising) and 2.7 ns (PH1 falling to PH2 rising), and 14.4 ns and
+5.6 ns at ss, 1.62 V, -40 C, from `benches/blocks/phases.sp` run by plain ngspice.
+
+From the zero state of a `uic` start every phase shows one pulse of about 1.6 ns at power-up,
+before the clock gates have settled. RST is high then, so no integrator sees it.
