@@ -1,0 +1,89 @@
+.subckt sunwake_ota INP INN OUTP OUTN VOCM VBP CK1 CK1B CK2 CK2B RST RSTB VDDA VSSA
+
+* TAIL
+xtail00 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit
+xtail01 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit
+xtail02 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit
+xtail03 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit
+xtail04 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit
+xtail05 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit
+xtail06 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit
+xtail07 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit
+xtail08 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit
+xtail09 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit
+xtail10 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit
+xtail11 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit
+xtail12 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit
+xtail13 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit
+xtail14 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit
+xtail15 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit
+
+* INPUT PAIR
+* The n-well rides on TAIL to keep the threshold low with the inputs at 0.2 V.
+xinp OUTN INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; weak inversion for gm
+xinn OUTP INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; weak inversion for gm
+
+* LOADS
+xloadp OUTP CMFB VSSA VSSA sky130_fd_pr__nfet_01v8 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; low vdsat, long for gain
+xloadn OUTN CMFB VSSA VSSA sky130_fd_pr__nfet_01v8 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; low vdsat, long for gain
+
+* LOAD GATE REPLICA
+* One bias unit into an eighth of a load gives the nominal CMFB node level.
+xrepsrc VBN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit
+xrepdio VBN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; an eighth of a load
+xcvbn VBN VSSA sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; steadies VBN against refresh kicks
+
+* CMFB SENSE CAPACITORS
+xcsp OUTP CMFB sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, fast CM against the load gates
+xcsn OUTN CMFB sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, fast CM against the load gates
+
+* CMFB REFRESH CAPACITORS
+xcrp RPO RPI sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pF, small CM kick per refresh
+xcrn RNO RNI sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pF, small CM kick per refresh
+
+* REFRESH IN CK1
+xrpo1 RPO CK1 VOCM VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small, only 0.1 pF to move
+xrno1 RNO CK1 VOCM VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small, only 0.1 pF to move
+* The load gate sits near 0.6 V, so these are transmission gates.
+xrpi1n RPI CK1 VBN VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small, only 0.1 pF to move
+xrpi1p RPI CK1B VBN VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twice the n side for balance
+xrni1n RNI CK1 VBN VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small, only 0.1 pF to move
+xrni1p RNI CK1B VBN VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twice the n side for balance
+
+* TRANSFER IN CK2
+xrpo2 RPO CK2 OUTP VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small, only 0.1 pF to move
+xrno2 RNO CK2 OUTN VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small, only 0.1 pF to move
+xrpi2n RPI CK2 CMFB VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small, only 0.1 pF to move
+xrpi2p RPI CK2B CMFB VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twice the n side for balance
+xrni2n RNI CK2 CMFB VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small, only 0.1 pF to move
+xrni2p RNI CK2B CMFB VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twice the n side for balance
+
+* PRECHARGE IN RESET
+* RST pins both outputs to VOCM and the load gate to the replica, so the sense
+* capacitors hold their nominal charge when the clocks start.
+xrstop OUTP RST VOCM VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; few mV drop at load mismatch
+xrston OUTN RST VOCM VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; few mV drop at load mismatch
+xrstgn CMFB RST VBN VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; charges the load gates
+xrstgp CMFB RSTB VBN VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; charges the load gates
+
+* WIRE LOADS
+cw_inp INP VSSA 10f
+cw_inn INN VSSA 10f
+cw_outp OUTP VSSA 15f
+cw_outn OUTN VSSA 15f
+cw_vocm VOCM VSSA 10f
+cw_vbp VBP VSSA 15f
+cw_ck1 CK1 VSSA 5f
+cw_ck1b CK1B VSSA 5f
+cw_ck2 CK2 VSSA 5f
+cw_ck2b CK2B VSSA 5f
+cw_rst RST VSSA 5f
+cw_rstb RSTB VSSA 5f
+cw_tail TAIL VSSA 15f
+cw_cmfb CMFB VSSA 10f
+cw_vbn VBN VSSA 5f
+cw_rpo RPO VSSA 3f
+cw_rpi RPI VSSA 3f
+cw_rno RNO VSSA 3f
+cw_rni RNI VSSA 3f
+.ends

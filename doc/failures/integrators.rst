@@ -1,0 +1,58 @@
+Amplifier and integrator failures
+=================================
+
+Each case below was found at tt on the schematic with the benches ``transfer``, ``pm`` and
+``cmfb`` or with a scratch deck, and the figures are those of that run.
+
+Transfer error at the ends of the swing
+---------------------------------------
+
+The first amplifier had NMOS loads of W = 80 um, L = 3 um. At an output of 0.2 V the loads left
+saturation and the gain fell to about 34 dB, so the steps that ended at the ends of the swing
+gave 0.142% against the 0.15% limit. The loads are now W = 120 um, L = 4 um, which keeps them in
+weak inversion down to 0.2 V (35.4 dB there and 42 dB at mid-swing in a scan with an ideal CM
+loop). The error fell to 0.065% with a fixed 0.5 pF load.
+
+Second integrator kicked the stored prediction
+----------------------------------------------
+
+With the second integrator as the load, the error rose to 0.19%. Its bottom-plate switch opened
+on PH1E, at the same time as the first integrator's X switch, while the C_A and C_B switches at
+the amplifier input were still closed until PH1. The charge it injected through C_S2 moved V1,
+the prediction loop answered, and the amplifier input carried that disturbance into C_H. Every
+PH1 switch of the first integrator now opens on PH1E, and the sampling and bottom-plate switches
+of the second integrator open on PH1, so the prediction is frozen first. The error fell to 0.13%.
+Opening the second integrator 4 ns later still did not change it, which shows that the remaining
+part was not a timing race.
+
+Output common mode differed between the phases
+----------------------------------------------
+
+The remaining 0.13% came from the common-mode loop. The load gates add about 8 pF to the CMFB
+node, against 0.25 pF sense capacitors, so the output common mode was still moving by several
+millivolts at the end of each phase and differed between prediction and integration. With the
+outputs at 0.2 V and 0.6 V the two halves have unequal gain, which turns that difference into a
+differential error that the prediction does not cancel. The sense capacitors are now 1 pF. The
+error fell to 0.080% and the phase margin stayed at 92 degrees (first integrator) and 89 degrees
+(second integrator). Larger refresh capacitors (0.25 pF) made it slightly worse (0.089%), so they
+stay at 0.1 pF.
+
+Gate discharge stressed the protection device
+---------------------------------------------
+
+In the bootstrapped switch, the node between the protection device (gate at VDDA) and the
+discharge device fell faster than the switch gate when the clock fell, so the protection device
+saw 2.03 V between drain and source for a fraction of a nanosecond. The protection device is now
+twice as wide and the discharge device is long (L = 0.5 um), so the middle node trails the gate.
+The worst drain-source, gate-source or gate-drain voltage of any device is now 1.86 V.
+
+DAC plate moved while C_FB2 floated
+-----------------------------------
+
+In a scratch deck the C_FB2 outer plate returned to its PH1 level 1.6 ns before PH1 rose, while
+the inner plate still floated. The inner plate went to -0.67 V, the off switch to the summing
+node conducted, and c2 came out 6% low. With the plate moving 2 ns after its phase rises, c2 is
+within 2% of 1/27, the rest being the finite gain of the second amplifier. The DAC must therefore
+move a plate only while the switch on the other plate of the same capacitor is closed, which is
+what enabling each reference switch only while its phase is high gives. The benches move every
+plate 2 ns after its phase rises.
