@@ -37,7 +37,7 @@ xload_dout dout 0 0 vddd vddd dout_load sky130_fd_sc_hd__buf_1
 xload_valid valid 0 0 vddd vddd valid_load sky130_fd_sc_hd__buf_1
 
 .save v(valid) i(vdda) i(vddd)
-.tran 1n 40u uic
+.tran 5n 40u uic
 
 * Sleep current from 12 us after PD, supplies only
 .meas tran idd_a avg par('-i(vdda)-i(vddd)') from=32u to=40u

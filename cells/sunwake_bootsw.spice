@@ -25,6 +25,7 @@ xfollow IN GATE BOT VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xpgstart PG CK BOT VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; starts the boost
 xpghold PG GATE BOT VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; holds PG at IN
 xpgoff PG GATE TOP TOP sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; turns the boost path off
+xpgup VDDA CKB PG VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; lifts PG when the switch opens
 
 * WIRE LOADS
 cw_in IN VSSA 5f

@@ -34,9 +34,12 @@ xph2e A2 VSSD VSSD VDDD VDDD PH2E sky130_fd_sc_hd__buf_4
 xph2eb A2 VSSD VSSD VDDD VDDD PH2EB sky130_fd_sc_hd__inv_4
 
 * COMPARATOR CLOCK
-* CMP is high from the late PH2 falling to the end of the gated clock high, so it falls a few ns
-* before PH2 rises and stays low while EN is low.
-xcmp PH2B G1 VSSD VSSD VDDD VDDD CMP sky130_fd_sc_hd__and2_2
+* CMP is high from a short delay after the late PH2 falls to the end of the gated clock high, so
+* the DAC's PH2 switches are open before D moves, CMP falls a few ns before PH2 rises, and it
+* stays low while EN is low.
+xcmpdelay P2 P2D VDDD VSSD sunwake_phases_delay_strobe
+xcmpinv P2D VSSD VSSD VDDD VDDD P2DB sky130_fd_sc_hd__inv_1
+xcmp P2DB G1 VSSD VSSD VDDD VDDD CMP sky130_fd_sc_hd__and2_2
 
 * WIRE LOADS
 cw_clk CLK VSSD 10f
@@ -62,6 +65,8 @@ cw_ph2 PH2 VSSD 20f
 cw_ph2b PH2B VSSD 20f
 cw_ph2e PH2E VSSD 20f
 cw_ph2eb PH2EB VSSD 20f
+cw_p2d P2D VSSD 2f
+cw_p2db P2DB VSSD 2f
 cw_cmp CMP VSSD 10f
 .ends
 
@@ -71,7 +76,7 @@ cw_cmp CMP VSSD 10f
 * second inverter restores the edge.
 .subckt sunwake_phases_delay_short A X VDDD VSSD
 xi1 A VSSD VSSD VDDD VDDD N1 sky130_fd_sc_hd__inv_1
-xc1 N1 VSSD sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; about 0.2 pF, 2 ns at tt
+xc1 N1 VSSD sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; about 0.2 pF, 1 ns at tt
 xi2 N1 VSSD VSSD VDDD VDDD X sky130_fd_sc_hd__inv_1
 cw_n1 N1 VSSD 2f
 cw_x X VSSD 2f
@@ -79,7 +84,15 @@ cw_x X VSSD 2f
 
 .subckt sunwake_phases_delay_long A X VDDD VSSD
 xi1 A VSSD VSSD VDDD VDDD N1 sky130_fd_sc_hd__inv_1
-xc1 N1 VSSD sky130_fd_pr__cap_mim_m3_1 w=20 l=20   ; about 0.8 pF, 7 ns at tt
+xc1 N1 VSSD sky130_fd_pr__cap_mim_m3_1 w=20 l=20   ; about 0.8 pF, 6 ns at tt
+xi2 N1 VSSD VSSD VDDD VDDD X sky130_fd_sc_hd__inv_1
+cw_n1 N1 VSSD 2f
+cw_x X VSSD 2f
+.ends
+
+.subckt sunwake_phases_delay_strobe A X VDDD VSSD
+xi1 A VSSD VSSD VDDD VDDD N1 sky130_fd_sc_hd__inv_1
+xc1 N1 VSSD sky130_fd_pr__cap_mim_m3_1 w=14 l=14   ; about 0.4 pF, 2 ns at tt
 xi2 N1 VSSD VSSD VDDD VDDD X sky130_fd_sc_hd__inv_1
 cw_n1 N1 VSSD 2f
 cw_x X VSSD 2f

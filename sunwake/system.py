@@ -53,7 +53,7 @@ xload_dout dout 0 0 vddd vddd dout_load sky130_fd_sc_hd__buf_1
 xload_valid valid 0 0 vddd vddd valid_load sky130_fd_sc_hd__buf_1
 
 .save {saved}
-.tran 0.5n {stop} uic
+.tran 5n {stop} uic
 """
 
 
