@@ -1,7 +1,5 @@
 sunwake bias start-up from a zero state, loaded by the OTA tails
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
-.param vdd=1.8 vrefp=1.4 vrefn=0.4 vcmi=0.9
 
 * SUPPLIES
 * The tails have their own supply, so i(vdda) is the bias alone.

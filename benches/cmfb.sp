@@ -1,10 +1,8 @@
 sunwake common-mode settling of both amplifiers from a zero state
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/sunwake_ota.spice
 .include cells/sunwake_int1.spice
 .include cells/sunwake_int2.spice
 
-.param vdd=1.8 vrefp=1.4 vrefn=0.4 vcmi=0.9
 .param period=390.625n start={16*period}
 .options method=gear
 

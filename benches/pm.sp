@@ -1,10 +1,8 @@
 sunwake differential loop phase margin of both integrators
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/sunwake_ota.spice
 .include cells/sunwake_int1.spice
 .include cells/sunwake_int2.spice
 
-.param vdd=1.8 vrefp=1.4 vrefn=0.4 vcmi=0.9
 
 * SUPPLY AND BIAS
 vdda vdda 0 {vdd}

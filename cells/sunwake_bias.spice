@@ -38,10 +38,10 @@ xld8 VREFN ENA L7 VSSA sky130_fd_pr__nfet_01v8 w=0.57 l=20 ad=0.17 as=0.17 pd=1.
 xld7 L7 ENA L6 VSSA sky130_fd_pr__nfet_01v8 w=0.54 l=20 ad=0.16 as=0.16 pd=1.66 ps=1.66 $ widened for overdrive
 xld6 L6 ENA VOCM2_REF VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ widened for overdrive
 xld5 VOCM2_REF ENA VY_REF VSSA sky130_fd_pr__nfet_01v8 w=0.48 l=20 ad=0.14 as=0.14 pd=1.54 ps=1.54 $ widened for overdrive
-xld4 VY_REF ENA L3 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, long
-xld3 L3 ENA L2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, long
-xld2 L2 ENA L1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, long
-xld1 L1 ENA VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, long
+xld4 VY_REF ENA L3 VSSA sky130_fd_pr__nfet_01v8 w=0.43 l=20 ad=0.12 as=0.12 pd=1.44 ps=1.44 $ the ss model fails at exactly 0.42 by 20
+xld3 L3 ENA L2 VSSA sky130_fd_pr__nfet_01v8 w=0.43 l=20 ad=0.12 as=0.12 pd=1.44 ps=1.44 $ the ss model fails at exactly 0.42 by 20
+xld2 L2 ENA L1 VSSA sky130_fd_pr__nfet_01v8 w=0.43 l=20 ad=0.12 as=0.12 pd=1.44 ps=1.44 $ the ss model fails at exactly 0.42 by 20
+xld1 L1 ENA VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.43 l=20 ad=0.12 as=0.12 pd=1.44 ps=1.44 $ the ss model fails at exactly 0.42 by 20
 
 * BUFFERS
 xbuf1 VREFN VOCM1 VBP2 VDDA VSSA sunwake_bias_buffer

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / 2.56e6
 BITS = 256
 INPUT = 0.5                     # of full scale
+RAMP = 100e-9                   # supply ramp from the zero state
 RELEASE = 1e-6                  # PD held high first, so the sequencer starts from its reset
 STOP = RELEASE + 20e-6 + (BITS + 2) * PERIOD
 WAKE_CYCLES = 31                # synchroniser, bias wait, reset and settle, plus one
@@ -23,8 +24,10 @@ SAVED = ["v(pd)", "v(clk)", "v(valid)", "v(dout)", "v(xdut.ph1)", "v(xdut.ph2)",
 
 STIMULUS = """
 * SUPPLIES
-vdda vdda 0 {{vdd}}
-vddd vddd 0 {{vdd}}
+* The supplies ramp up from the zero state, because a step at the first time point does not
+* converge at ss_cold. PD follows the supply and is held until the sequencer has been reset.
+vdda vdda 0 pwl(0 0 {ramp} {{vdd}})
+vddd vddd 0 pwl(0 0 {ramp} {{vdd}})
 
 * REFERENCES
 vrefp_src vrefp_s 0 {{vrefp}}
@@ -43,7 +46,7 @@ rinn vinn_s vinn 1k
 * CLOCK AND POWER-DOWN
 vclk_src clk_s 0 pulse(0 {{vdd}} 0 1n 1n {width} {period})
 rclk clk_s clk 50
-vpd_src pd_s 0 pwl(0 0 5n 0 6n {{vdd}} {release} {{vdd}} {release_end} 0)
+vpd_src pd_s 0 pwl(0 0 {ramp} {{vdd}} {release} {{vdd}} {release_end} 0)
 rpd pd_s pd 50
 
 xdut vinp vinn vrefp vrefn clk pd dout valid vdda 0 vddd 0 sunwake_top
@@ -64,7 +67,7 @@ def deck(header, cells, folder, sequencer, stop=STOP):
     (folder / "sequencer.spice").write_text(view)
     (folder / "kit_cells.spice").write_text(netlists.kit_cells([Path(cells).read_text(), top, view, STIMULUS]))
     stimulus = STIMULUS.format(half=INPUT / 2, width=f"{PERIOD / 2 - 1e-9:.6g}", period=f"{PERIOD:.9g}",
-                               release=f"{RELEASE:.6g}", release_end=f"{RELEASE + 1e-9:.6g}",
+                               ramp=f"{RAMP:.6g}", release=f"{RELEASE:.6g}", release_end=f"{RELEASE + 1e-9:.6g}",
                                stop=f"{stop:.6g}", saved=" ".join(SAVED))
     text = "\n".join([
         "* sunwake system bench",

@@ -56,3 +56,17 @@ within 2% of 1/27, the rest being the finite gain of the second amplifier. The D
 move a plate only while the switch on the other plate of the same capacitor is closed, which is
 what enabling each reference switch only while its phase is high gives. The benches move every
 plate 2 ns after its phase rises.
+
+Bootstrapped switch stuck half on at ff_hot
+-------------------------------------------
+
+The ``sleep`` bench at ff, 1.98 V, 85 C drew 456 uA after PD from conversion, 114 uA in each
+bootstrapped switch, while a run that never woke drew under 1 uA. When the clock fell, the boost
+device onto the switch gate stayed on: its gate node was held at the bottom plate by a device
+whose own gate is the switch gate, and the slow discharge path could not pull the switch gate
+down against it. The switch then sat at a gate voltage of 0.94 V with the capacitor being
+refilled through it. A small NMOS from VDDA, gated by CKB, now lifts that node when the switch
+opens, so the boost device turns off first. In a scratch deck of one switch clocked twice and
+then held off, the off-state current is 0.15 uA at ff_hot (equal to a switch that was never
+clocked) and under 1 nA at tt and at ss, 1.62 V, -40 C. The device stress figures above were not
+run again after this change.

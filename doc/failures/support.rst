@@ -60,3 +60,12 @@ tt are 7.0 ns (PH2 falling to PH1 rising) and 2.7 ns (PH1 falling to PH2 rising)
 
 From the zero state of a `uic` start every phase shows one pulse of about 1.6 ns at power-up,
 before the clock gates have settled. RST is high then, so no integrator sees it.
+
+Comparator strobe too close to the PH2 switches
+-----------------------------------------------
+
+The first whole-macro run at tt printed a margin of 0.66 ns between PH2 falling and D moving.
+The DAC gates each reference switch from PH2 through a kit gate, so the real margin to the
+switch opening was smaller, and a faster comparator at ff_hot could close it. CMP now rises a
+delay of about 2 ns after the late PH2 falls (a kit inverter slewing 0.4 pF), which leaves the
+PH2 to PH1 gap for D to settle.
