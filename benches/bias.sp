@@ -129,8 +129,20 @@ if vocm1_end < missing and vocm2_end < missing and vy_end < missing
   meas tran tlevel3 when offset3=0.005 fall=last
 end
 
+* RUNNING CHECK
+* A bias stuck near zero current also settles. start_us is printed only when both unit currents
+* lie within 0.6 to 1.5 times 5 uA and 1.25 uA, which covers the constant-gm spread over corners.
+let running = 0
+if itail1 < missing and itail2 < missing
+  let unit1 = itail1 / 16 / 5e-6
+  let unit2 = itail2 / 16 / 1.25e-6
+  if unit1 > 0.6 and unit1 < 1.5 and unit2 > 0.6 and unit2 < 1.5
+    let running = 1
+  end
+end
+
 * REPORT
-if tsettle1 < missing and tsettle2 < missing and ten < missing
+if running > 0 and tsettle1 < missing and tsettle2 < missing and ten < missing
   let start_us = (max(tsettle1, tsettle2) - ten) * 1e6
   echo start_us = $&start_us
 end

@@ -15,10 +15,12 @@ xres NR VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=45.9 $ sets 5 uA a unit at 
 xcvbp1 VBP1 VDDA sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ holds VBP1 against tail kickback
 
 * START-UP
-* The pull-up draws about 0.5 uA for as long as the bias runs.
-xms1 START ENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up
+* The pull-up draws 0.35 to 1 uA for as long as the bias runs.
+xms1 START ENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ weak pull-up, ss model has Pclm < 0 at 0.42
 xms2 START NBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ releases start-up
-xms3 VBP1 START NBIAS VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick current
+* The kick pulls VBP1 to VSSA instead of tying VBP1 to NBIAS. A tie lets the core sit as one PMOS
+* and one NMOS diode in series, which at 1.62 V and -40 C carries too little current to release it.
+xms3 VBP1 START VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick current
 xms4 START ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off in power-down
 
 * POWER-DOWN

@@ -118,5 +118,7 @@ exists yet.
      - serious
      - Each C_FB2 plate switches between VREFP and VREFN (1 V per side, no
        common-mode step), and C_FB2 is 0.05 pF, so c2 = 2 x 0.05 / 2.7.
-     - ``system`` (loop behaviour). A bench that checks V2's step against
-       a2 and c2 on transistors is not built yet.
+     - ``int2`` steps the second integrator on transistors with D = 1 and
+       prints ``c2_error_pct`` and ``a2_error_pct`` against 1/27 and 5/27
+       (-2.1% and -2.5% at tt, from the finite gain of the second OTA).
+       ``system`` runs the whole loop.

@@ -69,3 +69,57 @@ The DAC gates each reference switch from PH2 through a kit gate, so the real mar
 switch opening was smaller, and a faster comparator at ff_hot could close it. CMP now rises a
 delay of about 2 ns after the late PH2 falls (a kit inverter slewing 0.4 pF), which leaves the
 PH2 to PH1 gap for D to settle.
+
+Bias stuck off at ss_cold
+-------------------------
+
+At ss, 1.62 V, -40 C the bias settled at 0.14 uA per unit device instead of 5 uA. While the
+start-up node was high, the kick device tied VBP1 to NBIAS. The core then ran as one PMOS diode in
+series with one NMOS diode, which carries only about 0.3 uA at that supply and temperature. NBIAS
+sat near 0.55 V, too low for the release device to pull the start-up node down against the
+pull-up, so the kick never let go and the reference buffers (biased from VBP2) stayed off.
+
+The kick device now pulls VBP1 to VSSA. The PMOS devices turn on hard, NBIAS rises well above the
+release threshold, and the start-up node falls below 10 mV at every corner.
+
+Bias bench passed a bias stuck off
+----------------------------------
+
+The bench took `start_us` as the time to settle within 2% of the final tail current. A bias stuck
+near zero current settles too, so the stuck run at ss_cold still printed `start_us = 2.06`. The
+deck now prints `start_us` only when both unit currents lie within 0.6 to 1.5 times 5 uA and
+1.25 uA. That window holds the constant-gm spread over corners (0.64 to 1.42) and rejects a stuck
+bias by a wide margin.
+
+Start-up pull-up in a bad ss bin
+--------------------------------
+
+With the parameter check of ngspice enabled, the ss pfet_01v8 bin that holds W = 0.42 L = 20 has a
+negative Pclm, and the run stops with a fatal error. signoff turns the check off, so the runs went
+through with an unphysical output conductance in the pull-up at ss. The pull-up is now
+W = 0.5 L = 20, which passes the check at tt, ss and ff and draws 0.35 uA at ss_cold.
+
+Bias results over corners
+-------------------------
+
+From `benches/bias.sp` with the fixes above:
+
+========================  ======  =======  ======
+Figure                    tt      ss_cold  ff_hot
+========================  ======  =======  ======
+start_us                  0.93    1.72     0.53
+ibias1_ua (5)             4.99    3.57     6.74
+ibias2_ua (1.25)          1.23    0.80     1.77
+idd_ua                    16.4    10.8     23.2
+idd_off_na                0.03    0.02     0.21
+vbp_off_mv                0       0        0
+vocm1_v (0.40)            0.400   0.400    0.400
+vocm2_v (0.25)            0.248   0.242    0.251
+vy_v (0.20)               0.198   0.193    0.201
+levels_us                 3.60    5.70     2.43
+========================  ======  =======  ======
+
+The VBP2 current falls to 0.224 of the VBP1 current at ss_cold (0.247 at tt, 0.263 at ff_hot),
+because the drain of its NMOS mirror sits at VBP2 and not at NBIAS. The reference overshoot noted
+above remains, and at ss_cold the levels are within 5 mV of their final values 5.7 us after EN
+rises.
