@@ -81,7 +81,64 @@ first DAC state after reset is D = 0.
 Performance
 -----------
 
-RESULTS_TABLE
+The figures below come from the transistor schematic in ngspice (junction areas and estimated
+wire loads, nothing drawn yet), printed by ``signoff sim signoff/sunwake.toml BENCH --corner
+CORNER`` on 2026-12-23. The README holds the same runs with every row of the specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - Bitstream mean error
+     - DC input at +0.5 FS, 256 bits after VALID
+     - 0%
+     - 0%
+     - 0%
+     - 2%
+   * - Wake-up time
+     - PD falling to VALID rising, bias from a zero state
+     - 11.5 us
+     - 11.5 us
+     - 11.5 us
+     - 20 us
+   * - Active power
+     - supplies and references, converting
+     - 247 uW
+     - 159 uW
+     - 366 uW
+     - 400 uW at tt
+   * - Sleep current
+     - PD high, supplies only
+     -
+     -
+     - 0.85 uA
+     - 2 uA at ff_hot
+   * - Charge-transfer error, first integrator
+     - schematic (the limit applies to the extracted layout)
+     - 0.080%
+     - 0.076%
+     - 0.074%
+     - 0.15%
+   * - Phase margin, first and second OTA
+     - integrating phase
+     - 91.7, 89.0 deg
+     - 92.3, 89.5 deg
+     - 91.6, 88.9 deg
+     - 55 deg
+   * - Bias start-up
+     - to 2% of the final current
+     - 0.93 us
+     - 1.72 us
+     - 0.53 us
+     - 5 us
+
+The peak SNDR of the specification (80 dB at the worst corner) comes from the behavioural model,
+which is not built yet, so no SNDR is given here.
 
 Area
 ----

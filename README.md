@@ -18,11 +18,46 @@ CLK --> phases (phi1e phi1 phi2e phi2, CMP)      PD --> sequencer (d_cosim or ga
 
 ## Results
 
-Every figure below comes from the transistor schematic in ngspice through `signoff`, unless the
-source column says otherwise. Nothing is drawn or extracted yet, and the behavioural model is not
-built yet. Limits are the specification's.
+The rows are the specification's. Each figure was printed by
+`signoff sim signoff/sunwake.toml BENCH --corner CORNER --samples 0` on 2026-12-23, on the cells as
+committed with this table (the mismatch row by `--samples 4`). tt is 1.8 V and 27 C, ss_cold is
+ss, 1.62 V and -40 C, ff_hot is ff, 1.98 V and 85 C. Every figure comes from the transistor
+schematic, with junction areas and estimated wire loads, since nothing is drawn yet.
 
-RESULTS_TABLE
+| row | figure (bench) | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|
+| conversion_tt, conversion | mean error of 256 bits at +0.5 FS, % (`system`) | 2 | 0 | 0 | 0 | met |
+| conversion_mismatch | the same, 4 mismatch samples at tt, % (`system`) | 2 | 0 to 0 | | | met |
+| wake | PD release to VALID, us (`system`) | 20 | 11.50 | 11.50 | 11.50 | met |
+| active_power | supplies and references during conversion, uW (`system`) | 400 (tt) | 247.2 | 159.0 | 366.2 | met |
+| transfer | first-integrator charge-transfer error, % (`transfer`) | 0.15 | 0.080 | 0.076 | 0.074 | met on the schematic only; the row asks for the extracted layout, which is not drawn |
+| sleep | supply current after PD, uA (`sleep`) | 2 (ff_hot) | | | 0.85 | met |
+| pm_int1 | phase margin, first OTA, degrees (`pm`) | 55 | 91.7 | 92.3 | 91.6 | met |
+| pm_int2 | phase margin, second OTA, degrees (`pm`) | 55 | 89.0 | 89.5 | 88.9 | met |
+| cm_settle | CM settling of both OTAs, cycles (`cmfb`) | 8 | 0 | 1 | 0 | met |
+| bias_start | bias start to 2% of final current, us (`bias`) | 5 | 0.93 | 1.72 | 0.53 | met |
+| seq_bench | sequencer bench failures (`seq_bench`, Icarus) | 0 | 0 | | | met |
+| seq_reset | unknown outputs in reset (`seq_reset`, Icarus) | 0 | 0 | | | met |
+| agreement | model against transistors, % | 1.5 | | | | open: the model is not built |
+| sndr, sndr_stretch | peak SNDR from the model, dB | 80, 86 | | | | open: the model is not built |
+| seq_route, seq_setup, seq_hold, seq_derate | sequencer through the stock flow | | | | | open: the flow script is not written |
+
+Beside the rows, `system` prints the DAC timing margins. D moves 3.6 ns after PH2 falls and has
+settled 2.4 ns before PH1 rises at tt (8.0 ns and 5.3 ns at ss_cold, 2.6 ns and 1.8 ns at
+ff_hot). The second-integrator coefficients from `int2` are 2.1% (c2) and 2.5% (a2) below
+their capacitor ratios at tt, from the finite gain of the second OTA.
+
+What is still open is listed in `signoff/pending`. The first-integrator layout, the
+behavioural model, the sequencer flow and the four planted faults are not built yet.
+
+## Run time
+
+The whole-macro transient (`system`, wake-up and 256 bits) is the longest run. Its ngspice time
+was 1233 s at tt and 1316 s at ss_cold, with seven such runs sharing the 8 cores, so the bench
+allows 44 minutes. A 20-cycle slice of conversion, timed as the difference between runs that stop
+20 cycles after the wake-up and at the wake-up (`SUNWAKE_SLICE_CYCLES=20` and `0` in the
+environment of the same command), took 68 s at tt and 90 s at ss_cold, again with seven runs
+sharing the cores.
 
 ## Commands
 
