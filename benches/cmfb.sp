@@ -48,6 +48,7 @@ vrstb rstb_s 0 pwl(0 0 {start+8*period-15n} 0 {start+8*period-14n} {vdd})
 rrstb rstb_s rstb 50
 
 * PLATE DRIVE
+* The PWL sources of this section are written by benches/gen/cmfb_plates.py.
 * The input sits at mid-scale and D follows the ideal loop from its reset state (D = 0).
 * Every plate sees its level through a switch-sized resistance, 2 ns after its phase rises.
 vtinp_src tinp_s 0 pwl(0 {vcmi} 6252.000n {vcmi} 6253.000n {vcmi} 6436.000n {vcmi} 6437.000n {vrefn}

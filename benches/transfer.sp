@@ -51,6 +51,7 @@ vrstb rstb_s 0 pwl(0 0 {start+6*period-15n} 0 {start+6*period-14n} {vdd})
 rrstb rstb_s rstb 50
 
 * PLATE DRIVE
+* The PWL sources of this section are written by benches/gen/transfer_plates.py.
 * Every plate sees the input or the DAC level of its phase through a switch-sized resistance,
 * 2 ns after its phase rises, which is where the kit-cell gating puts the DAC edges. A step
 * s = u - d (input u, DAC level d, in units of the reference) moves V1 by s (vrefp - vrefn) / 7.
@@ -228,6 +229,7 @@ rfbp fbp_s fbp 500
 rfbn fbn_s fbn 500
 
 * STEP TABLE
+* Written by benches/gen/transfer_plates.py.
 * The step of each cycle, read back by the measurement.
 vstep step 0 pwl(0 0 401.000n 0 402.000n 0 791.625n 0 792.625n 0 1182.250n 0 1183.250n 0 1572.875n 0
 + 1573.875n 0 1963.500n 0 1964.500n 0 2354.125n 0 2355.125n 0 2744.750n 0 2745.750n 0 3135.375n 0
