@@ -1,4 +1,6 @@
 # Plate-drive PWL sources of benches/cmfb.sp: VIN at mid-scale, D from the ideal loop equations
+from continuation import wrap
+
 T = 390.625
 START = 16 * T
 RESET = 8
@@ -25,17 +27,6 @@ def ref(side, d, phase, plate):
     if side == "n":
         hi = not hi
     return "{vrefp}" if hi else "{vrefn}"
-
-def wrap(text):
-    words = text.split(" ")
-    lines, cur = [], ""
-    for w in words:
-        if len(cur) + len(w) > 100:
-            lines.append(cur)
-            cur = "+"
-        cur += (" " if cur else "") + w
-    lines.append(cur)
-    return "\n".join(lines)
 
 out = []
 for side in ("p", "n"):

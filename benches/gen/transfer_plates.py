@@ -1,4 +1,6 @@
 # Plate-drive PWL sources and the step table of benches/transfer.sp, printed to standard output
+from continuation import wrap
+
 T = 390.625
 START = 400.0  # first PH1 rise, ns
 reset_cycles = 6
@@ -47,16 +49,7 @@ for side in ("p", "n"):
     for name, pts in (("tin", tin), ("ta", ta), ("fb", fb)):
         body = " ".join(f"{t:.3f}n {v}" for t, v in pts[1:])
         text = f"v{name}{side}_src {name}{side}_s 0 pwl(0 {pts[0][1]} {body})"
-        # wrap
-        words = text.split(" ")
-        lines, cur = [], ""
-        for w in words:
-            if len(cur) + len(w) > 100:
-                lines.append(cur)
-                cur = "+"
-            cur += (" " if cur else "") + w
-        lines.append(cur)
-        out.append("\n".join(lines))
+        out.append(wrap(text))
 print("\n".join(out))
 print()
 
@@ -68,12 +61,4 @@ for n, (u, d) in enumerate(steps):
     pts.append((t0 + 1, pts[-1][1]))
     pts.append((t0 + 2, s))
 body = " ".join(f"{t:.3f}n {v:g}" for t, v in pts[1:])
-words = f"vstep step 0 pwl(0 0 {body})".split(" ")
-lines, cur = [], ""
-for w in words:
-    if len(cur) + len(w) > 100:
-        lines.append(cur)
-        cur = "+"
-    cur += (" " if cur else "") + w
-lines.append(cur)
-print("\n".join(lines))
+print(wrap(f"vstep step 0 pwl(0 0 {body})"))
