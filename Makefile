@@ -2,7 +2,7 @@ SIGNOFF_CONFIG := signoff/sunwake.toml
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all test system signoff clean
+.PHONY: all test system slice signoff clean
 
 all: seq
 
@@ -13,7 +13,12 @@ test:
 
 # the whole macro converting at one corner
 system: seq
-	signoff sim $(SIGNOFF_CONFIG) system --corner $(CORNER) --out build/system/$(CORNER)
+	signoff sim $(SIGNOFF_CONFIG) system --corner $(CORNER) --samples 0 --out build/system/$(CORNER)
+
+# run time of 20 conversion cycles: the difference of two runs that stop 20 cycles after the wake-up and at it
+slice: seq
+	SUNWAKE_SLICE_CYCLES=0 signoff sim $(SIGNOFF_CONFIG) system --corner $(CORNER) --samples 0 --out build/slice/$(CORNER)_0
+	SUNWAKE_SLICE_CYCLES=20 signoff sim $(SIGNOFF_CONFIG) system --corner $(CORNER) --samples 0 --out build/slice/$(CORNER)_20
 
 signoff: seq
 	signoff run $(SIGNOFF_CONFIG)

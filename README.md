@@ -55,8 +55,7 @@ behavioural model, the sequencer flow and the four planted faults are not built 
 The whole-macro transient (`system`, wake-up and 256 bits) is the longest run. Its ngspice time
 was 1233 s at tt and 1316 s at ss_cold, with seven such runs sharing the 8 cores, so the bench
 allows 44 minutes. A 20-cycle slice of conversion, timed as the difference between runs that stop
-20 cycles after the wake-up and at the wake-up (`SUNWAKE_SLICE_CYCLES=20` and `0` in the
-environment of the same command), took 68 s at tt and 90 s at ss_cold, again with seven runs
+20 cycles after the wake-up and at the wake-up (`make slice CORNER=tt`), took 68 s at tt and 90 s at ss_cold, again with seven runs
 sharing the cores.
 
 ## Commands
