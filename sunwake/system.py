@@ -24,8 +24,8 @@ SAVED = ["v(pd)", "v(clk)", "v(valid)", "v(dout)", "v(xdut.ph1)", "v(xdut.ph2)",
 
 STIMULUS = """
 * SUPPLIES
-* The supplies ramp up from the zero state, because a step at the first time point does not
-* converge at ss_cold. PD follows the supply and is held until the sequencer has been reset.
+* The supplies ramp up from the zero state. PD follows the supply and is held until the
+* sequencer has been reset.
 vdda vdda 0 pwl(0 0 {ramp} {{vdd}})
 vddd vddd 0 pwl(0 0 {ramp} {{vdd}})
 

@@ -123,3 +123,13 @@ The VBP2 current falls to 0.224 of the VBP1 current at ss_cold (0.247 at tt, 0.2
 because the drain of its NMOS mirror sits at VBP2 and not at NBIAS. The reference overshoot noted
 above remains, and at ss_cold the levels are within 5 mV of their final values 5.7 us after EN
 rises.
+
+Bias ladder on a failing ss model bin
+-------------------------------------
+
+Every bench that holds the bias (``bias`` and ``system``) stopped at ss, 1.62 V, -40 C with
+"Timestep too small" at the initial time point. A scan of every device size of the block, each
+alone at ss, showed that only the nfet_01v8 at W = 0.42 um, L = 20 um fails, at any supply and
+temperature, while 0.43 um converges at tt, ss and ff. The four lower ladder devices are now
+W = 0.43 um, which moves the taps by a few millivolts. Ramping the supplies of the ``system``
+bench over 100 ns did not help, because the failure is in the model bin.
