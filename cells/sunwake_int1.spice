@@ -8,10 +8,7 @@
 * switches and the second integrator's sampling switches open on PH1 and kick V1.
 
 * AMPLIFIER
-* The zero-volt sources are loop-gain probes for the stability bench and carry no signal.
-xota YNA YPA OUTP OUTN VOCM1 VBP1 PH1 PH1B PH2 PH2B RST RSTB VDDA VSSA sunwake_ota ; 80 uA tail from VBP1
-vloopp YPA YP 0
-vloopn YNA YN 0
+xota YN YP OUTP OUTN VOCM1 VBP1 PH1 PH1B PH2 PH2B RST RSTB VDDA VSSA sunwake_ota ; 80 uA tail from VBP1
 
 * CAPACITORS P SIDE
 xcinp00 TINP XP sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; C_in 1.5 pF
@@ -187,8 +184,6 @@ cw_xp XP VSSA 15f
 cw_xn XN VSSA 15f
 cw_yp YP VSSA 10f
 cw_yn YN VSSA 10f
-cw_ypa YPA VSSA 2f
-cw_yna YNA VSSA 2f
 cw_fp FP VSSA 20f
 cw_fn FN VSSA 20f
 cw_ap AP VSSA 3f

@@ -1,10 +1,7 @@
 .subckt sunwake_int2 V1P V1N FBP FBN OUTP OUTN PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB RST RSTB VOCM2 VY VBP2 VDDA VSSA
 
 * AMPLIFIER
-* The zero-volt sources are loop-gain probes for the stability bench and carry no signal.
-xota GNA GPA OUTP OUTN VOCM2 VBP2 PH1 PH1B PH2 PH2B RST RSTB VDDA VSSA sunwake_ota ; 20 uA tail from VBP2
-vloopp GPA GP 0
-vloopn GNA GN 0
+xota GN GP OUTP OUTN VOCM2 VBP2 PH1 PH1B PH2 PH2B RST RSTB VDDA VSSA sunwake_ota ; 20 uA tail from VBP2
 
 * SAMPLING PLATES SHORTED IN PH2
 * Shorting the two C_S2 top plates passes only the differential V1 and keeps its common mode.
@@ -96,8 +93,6 @@ cw_qp QP VSSA 5f
 cw_qn QN VSSA 5f
 cw_gp GP VSSA 10f
 cw_gn GN VSSA 10f
-cw_gpa GPA VSSA 2f
-cw_gna GNA VSSA 2f
 cw_rp RP VSSA 3f
 cw_rn RN VSSA 3f
 .ends
