@@ -74,25 +74,31 @@ def mean_error_pct(samples, expected):
     return abs(np.mean(2.0 * samples - 1.0) - expected) * 100.0
 
 
-def average_power_uw(time, start, stop, sources):
-    """Mean power that the sources deliver over [start, stop].
+def average_power_uw(time, start, stop, supplies, references=()):
+    """Mean power over [start, stop] that the supplies deliver, plus the magnitude of each reference's.
 
-    sources: (volts, current) pairs, the current in ngspice's sense of a voltage source
+    supplies, references: (volts, current) pairs, the current in ngspice's sense of a voltage source
     (positive into its positive terminal), so a source that delivers power has a negative current.
+    A reference pin that takes current in (VREFN) still costs its driver power, so each reference
+    counts by the magnitude of its mean power.
     """
-    if not sources:
-        raise MeasureError("no source to measure")
+    if not supplies:
+        raise MeasureError("no supply to measure")
     if not stop > start:
         raise MeasureError("the power window is empty")
     time = np.asarray(time, dtype=float)
     if time[0] > start or time[-1] < stop:
         raise MeasureError("the power window lies outside the run")
     grid = np.linspace(start, stop, 20001)
-    total = np.zeros_like(grid)
-    for volts, current in sources:
+
+    def mean_power(volts, current):
         current = _checked(time, current)[1]
-        total += -np.interp(grid, time, current) * (np.interp(grid, time, volts) if np.ndim(volts) else volts)
-    return np.trapezoid(total, grid) / (stop - start) * 1e6
+        power = -np.interp(grid, time, current) * (np.interp(grid, time, volts) if np.ndim(volts) else volts)
+        return np.trapezoid(power, grid) / (stop - start)
+
+    total = sum(mean_power(volts, current) for volts, current in supplies)
+    total += sum(abs(mean_power(volts, current)) for volts, current in references)
+    return total * 1e6
 
 
 def dac_margins_ns(time, ph1, ph2, d, vdd, start=-np.inf):
@@ -115,3 +121,107 @@ def dac_margins_ns(time, ph1, ph2, d, vdd, start=-np.inf):
     opened = min(moment - falls[np.argmin(np.abs(falls - moment))] for moment in leave)
     closed = min(rises[np.argmin(np.abs(rises - moment))] - moment for moment in arrive)
     return opened * 1e9, closed * 1e9
+
+
+def samples_at(time, wave, moments):
+    """The wave at the given moments, linearly interpolated; every moment must lie inside the run."""
+    time, wave = _checked(time, wave)
+    moments = np.asarray(moments, dtype=float)
+    if not moments.size:
+        raise MeasureError("no sampling moment")
+    if moments.min() < time[0] or moments.max() > time[-1]:
+        raise MeasureError("a sampling moment lies outside the run")
+    return np.interp(moments, time, wave)
+
+
+def settle_index(samples, target, tolerance):
+    """Index of the first sample from which every later one lies within tolerance of target.
+
+    A record whose last sample is still outside gives its own length, so a level stuck away from
+    its target never counts as settled.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if not samples.size or not np.all(np.isfinite(samples)):
+        raise MeasureError("a settling record holds at least one number and nothing else")
+    outside = np.nonzero(np.abs(samples - target) >= tolerance)[0]
+    return int(outside[-1]) + 1 if outside.size else 0
+
+
+def bit_error(samples, expected):
+    """How many bits the stream's count of ones lies from the count that the input asks for (signed)."""
+    samples = np.asarray(samples)
+    if not samples.size or not np.all((samples == 0) | (samples == 1)):
+        raise MeasureError("a bitstream holds only 0 and 1 and is not empty")
+    return float(np.sum(samples) - samples.size * (1 + expected) / 2)
+
+
+def tian_loop_gain(va, ia, vb, ib):
+    """Loop gain from the two runs of a Tian probe.
+
+    va, ia: the probe node's voltage and the zero-volt source's current with the voltage injected;
+    vb, ib: the same with the current injected.
+    """
+    va, ia, vb, ib = (np.asarray(wave, dtype=complex) for wave in (va, ia, vb, ib))
+    if not (va.shape == ia.shape == vb.shape == ib.shape) or not va.size:
+        raise MeasureError("the four probe vectors differ in length or are empty")
+    return -1 / (1 - 1 / (2 * (ia * vb - va * ib) + va + ib))
+
+
+def phase_margin(frequency, loop):
+    """Phase margin in degrees and crossover frequency of a loop gain whose magnitude falls through 1."""
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if frequency.shape != loop.shape or frequency.size < 2 or not np.all(np.isfinite(loop)):
+        raise MeasureError("a loop gain needs a frequency axis of its own length and finite values")
+    gain = 20 * np.log10(np.abs(loop))
+    falls = np.nonzero((gain[:-1] >= 0) & (gain[1:] < 0))[0]
+    if not falls.size:
+        raise MeasureError("the loop gain never falls through 0 dB")
+    k = falls[0]
+    share = gain[k] / (gain[k] - gain[k + 1])
+    crossover = 10 ** (np.log10(frequency[k]) + share * (np.log10(frequency[k + 1]) - np.log10(frequency[k])))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    at = phase[k] + share * (phase[k + 1] - phase[k])
+    # the probe formula gives a negative-feedback loop a phase near 0 at low frequency
+    if abs(phase[0]) > 30:
+        raise MeasureError(f"the loop gain starts at {phase[0]:.0f} degrees, not near 0: no negative feedback")
+    return float(180.0 + at), float(crossover)
+
+
+def transfer_errors_pct(levels, steps, k, full_scale):
+    """Charge-transfer error of each step, in percent of one full-scale reference step.
+
+    levels: the integrator output read once a cycle; steps: s of the step between each level and
+    the next (one fewer than levels). A step of s should move the output by k s full_scale.
+    """
+    levels = np.asarray(levels, dtype=float)
+    steps = np.asarray(steps, dtype=float)
+    if levels.size < 2 or steps.size != levels.size - 1:
+        raise MeasureError("transfer errors need one step fewer than levels")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(steps))) or not k * full_scale > 0:
+        raise MeasureError("transfer errors need finite levels and a positive step scale")
+    return 100 * np.abs(np.diff(levels) - k * steps * full_scale) / (k * full_scale)
+
+
+def start_us(time, current, enable, tolerance=0.02, final_window=1e-6, least=1e-9):
+    """Enable to the last moment the current lies outside the tolerance of its final value, in us.
+
+    The final value is the mean over the last final_window of the run. A current that ends below
+    least never started, and gives no figure.
+    """
+    time, current = _checked(time, current)
+    current = np.abs(current)
+    tail = time >= time[-1] - final_window
+    if tail.sum() < 2 or time[-1] - final_window <= enable:
+        raise MeasureError("the run ends too soon after the enable")
+    final = float(np.mean(current[tail]))
+    if final < least:
+        raise MeasureError("the current never starts")
+    after = time >= enable
+    outside = np.nonzero(after & (np.abs(current - final) > tolerance * final))[0]
+    if not outside.size:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= time.size:
+        raise MeasureError("the current is still moving at the end of the run")
+    return float((time[last + 1] - enable) * 1e6)

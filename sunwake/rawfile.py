@@ -1,4 +1,4 @@
-"""Reader for ngspice raw files (binary or ASCII, real data)."""
+"""Reader for ngspice raw files (binary or ASCII, real data; binary complex data)."""
 
 import numpy as np
 
@@ -39,8 +39,7 @@ def read(path):
             break
         header[key.strip()] = value.strip()
 
-    if "complex" in header.get("Flags", ""):
-        raise RawError(f"{path}: complex data is not read here")
+    complex_data = "complex" in header.get("Flags", "")
     try:
         points = int(header["No. Points"])
     except (KeyError, ValueError):
@@ -50,10 +49,15 @@ def read(path):
         raise RawError(f"{path}: no variables")
 
     if kind == "Binary":
-        data = np.frombuffer(blob, dtype="<f8", count=points * count, offset=offset) if len(blob) - offset >= points * count * 8 else None
-        if data is None:
+        width = 2 if complex_data else 1
+        if len(blob) - offset < points * count * 8 * width:
             raise RawError(f"{path}: {points} points announced, fewer stored")
+        data = np.frombuffer(blob, dtype="<f8", count=points * count * width, offset=offset)
+        if complex_data:
+            data = data[0::2] + 1j * data[1::2]
         table = data.reshape(points, count)
+    elif complex_data:
+        raise RawError(f"{path}: complex data is read only from binary raw files")
     else:
         words = blob[offset:].decode("latin-1").split()
         numbers = []

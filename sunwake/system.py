@@ -18,9 +18,38 @@ RAMP = 100e-9                   # supply ramp from the zero state
 RELEASE = 1e-6                  # PD held high first, so the sequencer starts from its reset
 STOP = RELEASE + 20e-6 + (BITS + 2) * PERIOD
 WAKE_CYCLES = 31                # synchroniser, bias wait, reset and settle, plus one
+FIRST_BITS = 64                 # bits after VALID that must give the input within one bit
+SETTLED = 0.010                 # common modes and references within 10 mV of the bias cell's levels
+SAMPLE_LEAD = 10e-9             # levels are read this long before each rising CLK edge, at the end of PH2
+UNLOADED_STOP = 12e-6           # the bias cell alone, enabled at 1 us, read at the end
 
 SAVED = ["v(pd)", "v(clk)", "v(valid)", "v(dout)", "v(xdut.ph1)", "v(xdut.ph2)", "v(xdut.d)",
-         "v(xdut.v1p)", "v(xdut.v1n)", "i(vdda)", "i(vddd)", "i(vrefp_src)", "i(vrefn_src)"]
+         "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.v2p)", "v(xdut.v2n)", "v(xdut.vocm1)", "v(xdut.vocm2)",
+         "v(xdut.vy)", "i(vdda)", "i(vddd)", "i(vrefp_src)", "i(vrefn_src)"]
+
+# level: (waveform, the bias cell's unloaded output that it must reach)
+LEVELS = {
+    "v1_cm": (lambda w: (w["v(xdut.v1p)"] + w["v(xdut.v1n)"]) / 2, "vocm1"),
+    "v2_cm": (lambda w: (w["v(xdut.v2p)"] + w["v(xdut.v2n)"]) / 2, "vocm2"),
+    "vocm1": (lambda w: w["v(xdut.vocm1)"], "vocm1"),
+    "vocm2": (lambda w: w["v(xdut.vocm2)"], "vocm2"),
+    "vy": (lambda w: w["v(xdut.vy)"], "vy"),
+}
+
+UNLOADED = """* sunwake bias cell alone, unloaded
+.include "{header}"
+.include "{cells}"
+.include "kit_cells.spice"
+vdda vdda 0 {{vdd}}
+vrefn_src vrefn_s 0 {{vrefn}}
+rrefn vrefn_s vrefn 10
+crefn vrefn 0 100p
+ven en 0 pwl(0 0 1u 0 1.001u {{vdd}})
+xbias en vrefn vbp1 vbp2 vocm1 vocm2 vy vdda 0 sunwake_bias
+.save v(vocm1) v(vocm2) v(vy)
+.tran 5n {stop:.6g} uic
+.end
+"""
 
 STIMULUS = """
 * SUPPLIES
@@ -81,24 +110,58 @@ def deck(header, cells, folder, sequencer, stop=STOP):
     ])
     path = folder / "system.sp"
     path.write_text(text)
+    (folder / "unloaded.sp").write_text(UNLOADED.format(header=header, cells=cells, stop=UNLOADED_STOP))
     return path
 
 
-def figures(waves, vdd, vrefp, vrefn):
+def unloaded_levels(waves):
+    """The bias cell's own outputs at the end of its run."""
+    return {name: float(waves[f"v({name})"][-1]) for name in ("vocm1", "vocm2", "vy")}
+
+
+def level_settling_us(time, clk, vdd, release, waves, targets):
+    """Release to the sample from which each level stays within SETTLED of its target, in us.
+
+    Levels are read once a cycle, SAMPLE_LEAD before each rising CLK edge after the release. A
+    level that is still outside at the end of the run gets None.
+    """
+    edges = measure.crossings(time, clk, vdd / 2)
+    moments = edges[edges > release + SAMPLE_LEAD] - SAMPLE_LEAD
+    settled = {}
+    for name, (wave, target) in LEVELS.items():
+        samples = measure.samples_at(time, wave(waves), moments)
+        index = measure.settle_index(samples, targets[target], SETTLED)
+        settled[name] = None if index == moments.size else (moments[index] - release) * 1e6
+    return settled
+
+
+def converting_at_valid(valid_us, settled_us, first_bits_error):
+    """VALID counts as a wake-up only if every level has settled by then and the first bits are right."""
+    return all(moment is not None and moment <= valid_us for moment in settled_us.values()) and abs(first_bits_error) <= 1
+
+
+def figures(waves, vdd, vrefp, vrefn, targets):
     time = waves["time"]
-    wake = measure.wake_us(time, waves["v(pd)"], waves["v(valid)"], vdd)
-    ready = RELEASE + wake * 1e-6
+    valid = measure.wake_us(time, waves["v(pd)"], waves["v(valid)"], vdd)
+    release = measure.first_crossing(time, waves["v(pd)"], vdd / 2, rising=False, what="PD")
+    ready = release + valid * 1e-6
     stream = measure.bits(time, waves["v(dout)"], waves["v(clk)"], vdd, after=ready, count=BITS)
+    first = measure.bit_error(stream[:FIRST_BITS], INPUT)
+    settled = level_settling_us(time, waves["v(clk)"], vdd, release, waves, targets)
     edges = measure.crossings(time, waves["v(clk)"], vdd / 2)
     edges = edges[edges > ready][:BITS]
     start, stop = edges[0], edges[-1]
-    power = measure.average_power_uw(time, start, stop, [
-        (vdd, waves["i(vdda)"]), (vdd, waves["i(vddd)"]), (vrefp, waves["i(vrefp_src)"]), (vrefn, waves["i(vrefn_src)"])])
+    power = measure.average_power_uw(time, start, stop, [(vdd, waves["i(vdda)"]), (vdd, waves["i(vddd)"])],
+                                     [(vrefp, waves["i(vrefp_src)"]), (vrefn, waves["i(vrefn_src)"])])
     opened, closed = measure.dac_margins_ns(time, waves["v(xdut.ph1)"], waves["v(xdut.ph2)"], waves["v(xdut.d)"], vdd, start=ready)
     inside = (time >= start) & (time <= stop)
     v1 = waves["v(xdut.v1p)"] - waves["v(xdut.v1n)"]
-    return {
-        "wake_us": wake,
+    values = {}
+    if converting_at_valid(valid, settled, first):
+        values["wake_us"] = valid
+    values |= {
+        "valid_us": valid,
+        "first_bits_error": first,
         "mean_error_pct": measure.mean_error_pct(stream, INPUT),
         "bit_mean": float(np.mean(2.0 * stream - 1.0)),
         "power_uw": power,
@@ -106,6 +169,10 @@ def figures(waves, vdd, vrefp, vrefn):
         "dac_close_margin_ns": closed,
         "v1_mean_mv": float(np.trapezoid(v1[inside], time[inside]) / (time[inside][-1] - time[inside][0]) * 1e3),
     }
+    values |= {f"{name}_target_v": level for name, level in targets.items()}
+    values |= {f"{name}_settle_us": moment for name, moment in settled.items() if moment is not None}
+    unsettled = [name for name, moment in settled.items() if moment is None]
+    return values, unsettled
 
 
 def main():
@@ -125,25 +192,38 @@ def main():
     raw = folder / "system.raw"
     raw.unlink(missing_ok=True)
     started = clock.monotonic()
-    with open(folder / "ngspice.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "-r", str(raw), str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    runs = [(path, raw)]
+    if slice_cycles is None:
+        runs.append((folder / "unloaded.sp", folder / "unloaded.raw"))
+    logs = [open(folder / f"{deck_path.stem}.log", "w") for deck_path, _ in runs]
+    jobs = [subprocess.Popen(["ngspice", "-b", "-r", str(raw_path), str(deck_path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+            for (deck_path, raw_path), log in zip(runs, logs)]
+    codes = [job.wait() for job in jobs]
     seconds = clock.monotonic() - started
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    if done.returncode != 0 or not raw.exists():
-        sys.exit(f"system: ngspice failed (exit {done.returncode}); see {folder / 'ngspice.log'}")
-    for line in text.splitlines():
-        if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower():
-            sys.exit(f"system: ngspice reported '{line.strip()}'; see {folder / 'ngspice.log'}")
+    for log in logs:
+        log.close()
+    for (deck_path, raw_path), code in zip(runs, codes):
+        log = folder / f"{deck_path.stem}.log"
+        text = log.read_text(errors="replace")
+        if code != 0 or not raw_path.exists():
+            sys.exit(f"system: ngspice failed on {deck_path.name} (exit {code}); see {log}")
+        for line in text.splitlines():
+            if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower():
+                sys.exit(f"system: ngspice reported '{line.strip()}'; see {log}")
     if slice_cycles is not None:
         print(f"sim_seconds = {seconds:.1f}")
         return
     try:
-        values = figures(rawfile.read(raw), vdd, vrefp, vrefn)
+        targets = unloaded_levels(rawfile.read(folder / "unloaded.raw"))
+        values, unsettled = figures(rawfile.read(raw), vdd, vrefp, vrefn, targets)
     except (measure.MeasureError, rawfile.RawError, KeyError) as error:
         sys.exit(f"system: {error}")
     values["sim_seconds"] = seconds
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+    if "wake_us" not in values:
+        print(f"no wake time: at VALID the loop was not converting (levels never settled: {', '.join(unsettled) or 'none'}; "
+              f"first {FIRST_BITS} bits off by {values['first_bits_error']:g})")
 
 
 if __name__ == "__main__":

@@ -78,12 +78,23 @@ def test_mean_error_rejects_garbage():
         measure.mean_error_pct([0, 2, 1], 0.5)
 
 
-def test_power_of_delivering_sources():
+def test_power_counts_each_reference_by_its_magnitude():
     time = np.linspace(0, 1e-6, 1001)
     supply = -np.full_like(time, 100e-6)          # 100 uA out of a 1.8 V supply
-    reference = np.full_like(time, 20e-6)         # 20 uA into a 0.4 V reference
-    power = measure.average_power_uw(time, 0, 1e-6, [(1.8, supply), (0.4, reference)])
-    assert power == pytest.approx(180.0 - 8.0, rel=1e-6)
+    sunk = np.full_like(time, 20e-6)              # 20 uA into a 0.4 V reference
+    sourced = -np.full_like(time, 5e-6)           # 5 uA out of a 1.4 V reference
+    power = measure.average_power_uw(time, 0, 1e-6, [(1.8, supply)], [(0.4, sunk), (1.4, sourced)])
+    assert power == pytest.approx(180.0 + 8.0 + 7.0, rel=1e-6)
+    swapped = measure.average_power_uw(time, 0, 1e-6, [(1.8, supply)], [(1.4, sourced), (0.4, sunk)])
+    assert swapped == pytest.approx(power, rel=1e-9)
+
+
+def test_power_is_the_mean_inside_the_window_only():
+    time = np.linspace(0, 3e-6, 3001)
+    # 10 uA before 1 us, 100 uA from 1 to 2 us, 1 mA after
+    current = -np.where(time < 1e-6, 10e-6, np.where(time < 2e-6, 100e-6, 1e-3))
+    assert measure.average_power_uw(time, 1.1e-6, 1.9e-6, [(1.0, current)]) == pytest.approx(100.0, rel=1e-6)
+    assert measure.average_power_uw(time, 0.1e-6, 0.9e-6, [(1.0, current)]) == pytest.approx(10.0, rel=1e-6)
 
 
 def test_power_window_outside_run_fails():
@@ -92,6 +103,8 @@ def test_power_window_outside_run_fails():
         measure.average_power_uw(time, 0, 2e-6, [(1.8, np.zeros_like(time))])
     with pytest.raises(measure.MeasureError):
         measure.average_power_uw(time, 0, 1e-6, [(1.8, np.full(5, 1.0))])
+    with pytest.raises(measure.MeasureError):
+        measure.average_power_uw(time, 0, 1e-6, [])
 
 
 def window(time, rise, fall, edge=1e-9):
