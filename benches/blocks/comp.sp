@@ -1,18 +1,12 @@
 sunwake comparator decision at 1 mV, loaded by the DAC
+.include ../support/macro.inc
 
-.param period=390.625n
+.param period=390.625n en_edge=0 clk_edge=0 rst_edge=2
 .param vcm=0.25 dv=1m
 
-* SUPPLIES
-vddd vddd 0 {vdd}
-vddl vddl 0 {vdd}
-
-* CLOCK AND RESET
-* CK is the phase generator's CMP, high for most of the cycle. RST clears the latch for two cycles.
-vck_src ck_s 0 pulse(0 {vdd} 10n 1n 1n 180n {period})
-rck ck_s ck 50
-vrst_src rst_s 0 pwl(0 {vdd} 0.7u {vdd} 0.701u 0)
-rrst rst_s rst 50
+* COMPARATOR SUPPLY
+* The comparator has a supply of its own, so its current is measured without the phases.
+vddc vddc 0 {vdd}
 
 * INPUT
 * Plus 1 mV for the reset cycles and cycle 2, then the sign alternates every cycle.
@@ -25,16 +19,16 @@ vinn_src inn_s 0 pwl(0 {vcm - dv / 2} {2 * period + 290n} {vcm - dv / 2} {2 * pe
 rinp inp_s inp 1k
 rinn inn_s inn 1k
 
-xdut inp inn ck rst q qb vddd 0 sunwake_comp
+* The strobe is the phase generator's CMP, and RST comes from the top level's driver.
+xdut inp inn cmp rst q qb vddc 0 sunwake_comp
 
 * LOADS
 * The DAC with both phases low and the output flop.
+vddl vddl 0 {vdd}
 xdac q 0 0 vrefp vrefn tinp tinn tap tan fbp fbn vddl 0 sunwake_dac
-vrefp vrefp 0 {vrefp}
-vrefn vrefn 0 {vrefn}
-xflop ck q vddl 0 0 vddl vddl qflop sky130_fd_sc_hd__dfrtn_1
+xflop cmp q vddl 0 0 vddl vddl qflop sky130_fd_sc_hd__dfrtn_1
 
-.save v(vddd) v(ck) v(rst) v(q) v(qb) i(vddd)
+.save v(vddc) v(cmp) v(rst) v(q) v(qb) i(vddc)
 .tran 0.02n {6 * period} uic
 
 .control
@@ -45,18 +39,18 @@ run
 * A failed meas keeps its old value, so each result starts at a marker and is checked before it is printed.
 let missing = 1e30
 let vdd_v = missing
-meas tran vdd_v avg v(vddd) from=0 to=10n
+meas tran vdd_v avg v(vddc) from=0 to=10n
 let half = 0.5 * vdd_v
 foreach name delay_rise delay_fall q_reset qb_reset q_plus q_minus idd
   let $name = missing
 end
 meas tran q_reset max v(q) from=50n to=0.69u
 meas tran qb_reset min v(qb) from=50n to=0.69u
-meas tran delay_rise trig v(ck) val=$&half rise=5 targ v(q) val=$&half rise=2
-meas tran delay_fall trig v(ck) val=$&half rise=6 targ v(q) val=$&half fall=2
+meas tran delay_rise trig v(cmp) val=$&half rise=4 targ v(q) val=$&half rise=2
+meas tran delay_fall trig v(cmp) val=$&half rise=5 targ v(q) val=$&half fall=2
 meas tran q_plus avg v(q) from=1.8u to=1.95u
 meas tran q_minus avg v(q) from=2.2u to=2.33u
-meas tran idd avg i(vddd) from=781.25n to=2.34375u
+meas tran idd avg i(vddc) from=781.25n to=2.34375u
 
 * REPORT
 if q_reset < missing and qb_reset < missing

@@ -65,6 +65,10 @@ input at +0.5 of full scale):
 
     make system CORNER=tt
 
+Until the behavioural model is built, this command prints every figure of the run and then ends
+with `make: *** Error 1`, because the agreement row has no figure yet. The figures above that line
+are the run's. `signoff run` lists the same row in `signoff/pending` and does not fail on it.
+
 The tests (measurement code):
 
     make test
