@@ -2,6 +2,8 @@ sunwake differential loop phase margin of both integrators
 .include cells/sunwake_ota.spice
 .include cells/sunwake_int1.spice
 .include cells/sunwake_int2.spice
+.include probed/sunwake_int1_probed.spice
+.include probed/sunwake_int2_probed.spice
 
 
 * SUPPLY AND BIAS
@@ -50,8 +52,8 @@ rtan vin_s tan 1.5k
 rfbp vrefp fbp 500
 rfbn vrefn fbn 500
 
-xint1 tinp tinn tap tan v1p v1n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb rst rstb vocm1 vy vbp1 vdda 0 sunwake_int1
-xint2 v1p v1n fbp fbn v2p v2n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb rst rstb vocm2 vy vbp2 vdda 0 sunwake_int2
+xint1 tinp tinn tap tan v1p v1n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb rst rstb vocm1 vy vbp1 vdda 0 sunwake_int1_probed
+xint2 v1p v1n fbp fbn v2p v2n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb rst rstb vocm2 vy vbp2 vdda 0 sunwake_int2_probed
 
 * COMPARATOR LOAD
 cv2p v2p 0 20f

@@ -3,7 +3,7 @@ sunwakemodulator datasheet
 
 The macro is a fully differential second-order switched-capacitor delta-sigma modulator with a
 one-bit output, clocked at 2.56 MHz for a 10 kHz band (OSR 128). The first integrator is a
-predictive Nagaraj integrator, so its single-stage OTA of about 40 dB gain transfers charge with
+predictive Nagaraj integrator, so its single-stage OTA of about 37 dB gain at tt transfers charge with
 an error below 0.1%. The second integrator is a forward-Euler stage on the same OTA cell. A
 StrongARM comparator with an SR latch drives a one-bit DAC that switches the sampling capacitors
 themselves between the two references, so the modulator gain depends on no capacitor ratio.
@@ -75,7 +75,8 @@ with or without CLK. After PD falls the sequencer counts rising CLK edges:
      - 
      - VALID high
 
-VALID therefore rises on the 30th rising CLK edge after PD falls (11.7 us at 2.56 MHz), and the
+VALID therefore rises on the 30th rising CLK edge after PD falls, 29 to 30 clock periods later
+(11.3 to 11.7 us at 2.56 MHz) depending on where in the cycle PD falls, and the
 first DAC state after reset is D = 0.
 
 Performance
@@ -101,10 +102,10 @@ CORNER`` on 2026-12-23. The README holds the same runs with every row of the spe
      - 0%
      - 2%
    * - Wake-up time
-     - PD falling to VALID rising, bias from a zero state
-     - 11.5 us
-     - 11.5 us
-     - 11.5 us
+     - PD falling to VALID rising with the loop converting, bias from a zero state
+     - open
+     - open
+     - open
      - 20 us
    * - Active power
      - supplies and references, converting
@@ -136,6 +137,11 @@ CORNER`` on 2026-12-23. The README holds the same runs with every row of the spe
      - 1.72 us
      - 0.53 us
      - 5 us
+
+VALID rises 11.5 us after PD falls at every corner, but the first integrator's common mode reaches
+VOCM1 only about 8 to 12 us later, so the wake-up time with correct bits is not yet met and no
+figure is given. The active-power figures above count the current sunk into VREFN as negative
+power. The system bench now counts each reference by the magnitude of its power.
 
 The peak SNDR of the specification (80 dB at the worst corner) comes from the behavioural model,
 which is not built yet, so no SNDR is given here.

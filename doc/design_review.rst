@@ -29,8 +29,9 @@ exists yet.
        both phases are low, and each reference switch is enabled only while
        its own phase is high (gating in kit cells inside ``sunwake_dac``).
      - ``system`` prints ``dac_open_margin_ns`` and ``dac_close_margin_ns``
-       at every corner. The planted fault that strobes on phi2e is not built
-       yet and is listed in ``signoff/pending``.
+       at every corner. A planted fault that strobes on phi2e is not
+       built. The circuit fault planted beside the model's is the dead CMFB
+       of R4, listed in ``signoff/pending``.
    * - 2
      - The DAC step at the start of phi2 pulls the summing nodes below
        ground (x to -0.41 V, y to -0.31 V with a 0.2 V plan), so the off
@@ -122,3 +123,178 @@ exists yet.
        prints ``c2_error_pct`` and ``a2_error_pct`` against 1/27 and 5/27
        (-2.1% and -2.5% at tt, from the finite gain of the second OTA).
        ``system`` runs the whole loop.
+
+Review of the first transistor landing
+--------------------------------------
+
+A second review reran the block benches on the macro's own bias and read the
+whole-macro waveforms at tt and ss_cold. Its findings are R1 to R13. The fixes
+for R1, R2 and R7 to R11 were worked out on the blocks but not yet verified in
+the whole macro, so they have not landed and each stands in
+``signoff/pending``. Their figures come from ``signoff sim`` runs of the
+block benches on the schematic, made on 2026-12-23 with the changed cells,
+and are given for reference only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The block benches fed the OTAs from ideal 5 uA and 1.25 uA sources and
+       VOCM1, VOCM2 and VY from ideal sources. On the bias cell's own
+       currents (3.57 and 0.80 uA a unit at ss_cold) ``transfer`` reads
+       0.224% at ss_cold and 0.106% at ff_hot.
+     - serious
+     - A support include holds the macro's bias cell enabled by a real
+       edge, the reference pins through 10 ohm, the phase generator and the
+       reset drivers of the top level. ``cmfb`` and the comparator deck run
+       on it.
+       The re-centred OTA (a tail with its own diode, a wider pair and wider
+       loads) gives 38.8, 40.8 and 36.1 dB at tt, ss_cold and ff_hot in its
+       gain bench, but ``transfer`` and ``pm`` on the real bias, phases,
+       switches and DAC were not finished, so the OTA change has not landed.
+     - Open. ``transfer`` and ``pm`` still run on the ideal bias and are
+       listed in ``signoff/pending`` (``r1_block_benches``).
+   * - R2
+     - With the phases stopped during the bias wait the OTA inputs float and
+       the reset switches tie the OTA outputs to VOCM1, whose buffer sources
+       2.5 uA. VOCM1 falls to 1 mV and V1's common mode reaches its level 8
+       to 12 us after VALID.
+     - serious
+     - A redesign of the reference buffers that sources and sinks is drawn up (single-
+       stage symmetrical OTA, three times the tail current either way). The
+       integrators' reset state, which must keep every OTA input defined and
+       no buffer carrying an OTA's common-mode current, is not changed yet,
+       and with it no buffer can hold VOCM1.
+     - ``system`` prints the settling time of both common modes, VOCM1, VOCM2
+       and VY, and ``cmfb`` counts the cycles after RST release. Open
+       (``r2_reset_state``).
+   * - R3
+     - ``wake_us`` was the sequencer's count and read 11.50 us at every
+       corner whatever the loop did.
+     - serious
+     - ``system`` samples the common modes of V1 and V2 and VOCM1, VOCM2 and
+       VY once a cycle, 10 ns before each rising CLK edge, against the bias
+       cell's levels from its own unloaded run at the same corner. It prints
+       ``wake_us`` only if each has stayed within 10 mV from before VALID on,
+       and the first 64 bits after VALID give the input within one bit (the
+       count of ones within one of 48 at +0.5 FS). It prints ``valid_us``,
+       ``first_bits_error`` and each settling time beside it.
+     - ``tests/test_system.py`` (a level stuck 30 mV off, a late common mode,
+       a stuck comparator and a loop of the wrong sign all fail the test; the
+       ideal loop passes). ``system`` at every corner.
+   * - R4
+     - ``cm_settle`` could not fail: with the CMFB transfer switches held
+       open it printed 0 cycles, because RST precharged everything and the
+       bench started without a common-mode error.
+     - serious
+     - ``cmfb`` runs the wake-up as the sequencer drives it on the macro's
+       bias, phases, switches, DAC and comparator, and counts 100 cycles from
+       RST release. The common-mode error it must correct is the one the
+       reset state and the first refresh cycles leave. Each cycle is sampled
+       10 ns before the rising CLK edge and judged against VOCM from a
+       second, unloaded bias cell, so a level stuck off VOCM counts as all
+       100 cycles.
+     - ``tests/test_post.py``. On the present integrators ``cmfb`` misses
+       its limit (R2), so ``cm_settle`` is listed in ``signoff/pending``.
+       The dead-CMFB planted fault waits for the integrators' fix.
+   * - R5
+     - ``sleep`` passed a macro that never woke, since VALID is the
+       sequencer's count.
+     - serious
+     - Not changed yet. The bench must also hold the VDDA current before PD
+       to at least half of the system bench's at ff_hot, and that figure is
+       not yet taken from a run of the present design.
+     - Open (``r5_sleep_awake``).
+   * - R6
+     - The zero-volt loop probes in ``sunwake_int1`` and ``sunwake_int2`` are
+       ideal elements in product cells and break LVS.
+     - serious
+     - The probes are out of the cells. ``benches/gen/probed_cells.py``
+       writes bench copies with the probes into ``benches/probed/``, and
+       ``pm`` simulates those copies. The estimated wire loads stay in the
+       cells until the first integrator is drawn.
+     - ``tests/test_probed.py`` (the committed copies equal the generator's
+       output; a known transform; a missing instance or pin fails). ``pm`` at
+       every corner.
+   * - R7
+     - At ff_hot on the real bias the OTA gives 32.9 dB at +-0.4 V
+       differential output, below the 35 dB floor, and at ss_cold the tail
+       has VDS 0.215 V against a Vdsat of 0.138 V.
+     - serious
+     - A gain bench prints the OTA's DC gain at both ends of the swing on the
+       bias cell's current. The re-centred OTA reads 38.8, 40.8 and 36.1 dB
+       at tt, ss_cold and ff_hot, but it has not landed (R1).
+     - Open (``r7_ota_gain``).
+   * - R8
+     - At ff_hot the bootstrapped switch sees 2.25 V gate to output from 100
+       ohm and 1.96 V from 1 kOhm, and at turn-off xbotdis fights xfollow and
+       pulls the input pin down by 0.3 V.
+     - serious
+     - A stress bench prints the worst VGS, VGD and VDS of every switch
+       device at ff_hot with the input at both ends from 1 kOhm. A weaker,
+       longer follower and bottom-plate discharge bring the pin dip to about
+       80 mV in a reduced bench, but the worst voltage is still 2.023 V
+       (2.027 V before). The phase lines of the kit buffers overshoot the
+       rails by about 15 mV, and the off gate dips 43 mV below VSSA when the
+       DAC steps the plate.
+     - Open (``r8_switch_stress``). The stress bench and its row land with
+       the fix.
+   * - R9
+     - The DAC's plate order rests on one NAND delay (0.19 ns and 0.30 ns at
+       ff_hot).
+     - serious
+     - Each enable waits for a copy of its phase delayed by an inverter and a
+       0.4 pF MIM, so a plate switch closes after the integrator switch on
+       the other plate of its capacitor and opens one gate after its phase
+       falls. Worked out by hand from the DAC deck's waveforms: 1.52 ns at ff_hot and
+       3.86 ns at ss_cold. The deck printed no figure in those runs, and the
+       change has not landed.
+     - Open (``r9_dac_order``).
+   * - R10
+     - The reference buffers have 0.5 to 1.1 MHz of closed-loop bandwidth and
+       about 45 degrees of phase margin under their switched load. VOCM1
+       moves by 20 mV every cycle at ss_cold.
+     - serious
+     - A single-stage symmetrical buffer, whose load capacitance sets the
+       dominant pole, gives 83.0, 82.6 and 83.0 degrees at tt, ss_cold and
+       ff_hot (worst of the three buffers, switched load open and closed).
+       Recovery within a phase reads 10.45 mV at ss_cold against 10 mV, in
+       the cycles after RST release (R2). It has not landed.
+     - ``pm_buffers`` is listed in ``signoff/pending`` until the buffer loop
+       joins ``pm``.
+   * - R11
+     - The DAC's reference switches sit on VDDD, and the CMFB sense
+       capacitors (1 pF) face about 8 pF of load gates.
+     - minor
+     - The DAC moves to VDDA and VSSA with its gate drivers, and the sense
+       capacitors go to 2 pF against the wider loads. Neither has landed (R1,
+       R9).
+     - Open (``r11_supply_and_sense``).
+   * - R12
+     - The power-window test used constant currents, the decks' own
+       measurements had no known-answer test, current sunk into VREFN counted
+       as negative power, and the README and datasheet disagreed on the OTA
+       gain and the wake time.
+     - serious
+     - Each reference now counts by the magnitude of its power, and the
+       window test uses a current that differs inside and outside it. The
+       Tian loop gain, phase margin, settling count, transfer error and start
+       time are Python functions tested on a two-pole gm-C loop in ngspice
+       against its exact return ratio, on synthetic common-mode and start-up
+       waveforms and on an ideal integrator with a known gain error. ``cmfb``
+       uses them. ``pm``, ``transfer`` and ``bias`` still compute in their
+       decks and move to these functions with R1.
+     - ``tests/test_figures.py``, ``tests/test_measure.py``,
+       ``tests/test_post.py``. Partly open (``r12_deck_measurements``).
+   * - R13
+     - ``make system CORNER=tt`` ends with ``make: *** Error 1`` because the
+       agreement row has no figure.
+     - minor
+     - The README says so beside the command until the model lands.
+     - README.

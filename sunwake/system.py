@@ -165,6 +165,7 @@ def figures(waves, vdd, vrefp, vrefn, targets):
         "mean_error_pct": measure.mean_error_pct(stream, INPUT),
         "bit_mean": float(np.mean(2.0 * stream - 1.0)),
         "power_uw": power,
+        "idda_ua": measure.average_power_uw(time, start, stop, [(1.0, waves["i(vdda)"])]),  # mean current at 1 V
         "dac_open_margin_ns": opened,
         "dac_close_margin_ns": closed,
         "v1_mean_mv": float(np.trapezoid(v1[inside], time[inside]) / (time[inside][-1] - time[inside][0]) * 1e3),

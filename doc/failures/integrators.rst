@@ -70,3 +70,46 @@ opens, so the boost device turns off first. In a scratch deck of one switch cloc
 then held off, the off-state current is 0.15 uA at ff_hot (equal to a switch that was never
 clocked) and under 1 nA at tt and at ss, 1.62 V, -40 C. The device stress figures above were not
 run again after this change.
+
+Transfer bench too slow on the macro's own phases and switches
+--------------------------------------------------------------
+
+With the bias cell, the phase generator, the four bootstrapped switches and the DAC in place of
+ideal sources, the transfer deck ran at about a minute per microsecond of simulated time, 32 to
+34 minutes a corner at reltol 1e-5. Two full runs at ss_cold and ff_hot then printed nothing,
+because the measurement used ``v(a,b)`` inside ``meas``, which ngspice does not accept there.
+The measurement must read saved node voltages and form the difference itself, and the run time
+must come down before the bench can stand in CI.
+
+Input change window shorter than an edge
+----------------------------------------
+
+On the real phases the gap in which both sampling switches of an input pin are open, measured
+from PH1 falling, is under 0.4 ns wide across the three corners at any one fixed time. A
+stimulus that changes the input at a fixed moment therefore lands inside a sampling phase at
+some corner. The input was instead switched between two banks by a kit flop clocked by CMP.
+
+Phase generator starts with PH2
+-------------------------------
+
+When CLK_EN rises, the phase generator gives one PH2 before the first PH1. Step tables counted
+from the first clock edge read the integrator output one cycle late, which showed as an
+off-by-one in the transfer and int2 decks.
+
+Operating points after two op runs
+----------------------------------
+
+ngspice numbers plots across analysis types, so after two ``op`` runs the first ``ac`` plot is
+not ``ac1``. The loop-gain bench lost its vectors this way. Its results are now kept in the
+constants plot.
+
+Resized OTA lowers the unity-gain frequency
+-------------------------------------------
+
+Sizing the OTA for the bias cell's ss_cold current (20 tail units on a local diode, a 120/1 pair,
+300/4 loads, 2 pF sense capacitors) lifted the gain at the ends of the swing to 38.8, 40.8 and
+36.1 dB at tt, ss_cold and ff_hot, but the first loop's unity-gain frequency fell from 11.4 to
+9.7 MHz at tt and from 9.0 to 8.1 MHz at ss_cold. The larger pair and load capacitances and the
+sense capacitors outweigh the 25% more current. Since the ss_cold transfer error is set by
+settling, the next sizing step takes the sense capacitors back toward 1 pF and the pair toward
+100 um.

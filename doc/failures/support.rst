@@ -133,3 +133,29 @@ alone at ss, showed that only the nfet_01v8 at W = 0.42 um, L = 20 um fails, at 
 temperature, while 0.43 um converges at tt, ss and ff. The four lower ladder devices are now
 W = 0.43 um, which moves the taps by a few millivolts. Ramping the supplies of the ``system``
 bench over 100 ns did not help, because the failure is in the model bin.
+
+Reference buffers cannot carry the integrators' reset current
+-------------------------------------------------------------
+
+During the bias wait VOCM1 collapsed to between 1 and 7 mV and VOCM2 rose to 0.59 to 0.93 V at
+ss_cold and tt, with the old two-stage buffer and with a redesigned one alike. The first OTA's
+inputs float while the phases are stopped, and the reset switches tie both OTA outputs to VOCM1,
+so the buffer must carry the OTA's whole common-mode current. No buffer of the bias block's size
+can. The fix belongs in the integrators' reset state.
+
+Mirror offset from model bins
+-----------------------------
+
+A class-AB buffer output built from single wide devices (w=10 and w=20 against w=2 and w=4
+diodes) fell into other model bins than its mirror diodes and gave a 24 to 26 mV offset at
+ss_cold. Repeated unit devices bring the offset to 0.7, 2.7 and 3.5 mV on VOCM1, VOCM2 and VY.
+
+Bootstrapped switch overstress in the macro context
+---------------------------------------------------
+
+At ff_hot the switch devices reach 2.023 V against the 1.98 V highest supply. The phase lines
+from the kit buffers overshoot the rails by about 15 mV (PH1B reaches 1.995 V), and the off
+switch gate dips 43 mV below VSSA when the DAC steps the plate and the other switch kicks the
+pin. A weaker, longer follower and a slower bottom-plate discharge cut the pin dip at turn-off
+from 0.31 V to about 0.08 V in a reduced bench, but a stronger hold on the off gate is still
+needed.

@@ -28,13 +28,14 @@ schematic, with junction areas and estimated wire loads, since nothing is drawn 
 |---|---|---|---|---|---|---|
 | conversion_tt, conversion | mean error of 256 bits at +0.5 FS, % (`system`) | 2 | 0 | 0 | 0 | met |
 | conversion_mismatch | the same, 4 mismatch samples at tt, % (`system`) | 2 | 0 to 0 | | | met |
-| wake | PD release to VALID, us (`system`) | 20 | 11.50 | 11.50 | 11.50 | met |
-| active_power | supplies and references during conversion, uW (`system`) | 400 (tt) | 247.2 | 159.0 | 366.2 | met |
+| wake | PD release to VALID with the loop converting, us (`system`) | 20 | | | | open: the first integrator's common mode settles after VALID (the sequencer's VALID comes at 11.50 us) |
+| active_power | supplies and references during conversion, uW (`system`) | 400 (tt) | 247.2 | 159.0 | 366.2 | met (these runs counted current into VREFN as negative power; the bench now counts each reference by its magnitude) |
 | transfer | first-integrator charge-transfer error, % (`transfer`) | 0.15 | 0.080 | 0.076 | 0.074 | met on the schematic only; the row asks for the extracted layout, which is not drawn |
 | sleep | supply current after PD, uA (`sleep`) | 2 (ff_hot) | | | 0.85 | met |
 | pm_int1 | phase margin, first OTA, degrees (`pm`) | 55 | 91.7 | 92.3 | 91.6 | met |
 | pm_int2 | phase margin, second OTA, degrees (`pm`) | 55 | 89.0 | 89.5 | 88.9 | met |
-| cm_settle | CM settling of both OTAs, cycles (`cmfb`) | 8 | 0 | 1 | 0 | met |
+| cm_settle | CM settling of both OTAs after RST release, cycles (`cmfb`) | 8 | | | | open: the same reset-state fault keeps the first integrator's common mode off VOCM1 for tens of cycles |
+| pm_buffers | phase margin of the reference buffers, degrees (`pm`) | 55 | | | | open: the buffer loop is not in `pm` yet |
 | bias_start | bias start to 2% of final current, us (`bias`) | 5 | 0.93 | 1.72 | 0.53 | met |
 | seq_bench | sequencer bench failures (`seq_bench`, Icarus) | 0 | 0 | | | met |
 | seq_reset | unknown outputs in reset (`seq_reset`, Icarus) | 0 | 0 | | | met |
@@ -47,7 +48,7 @@ settled 2.4 ns before PH1 rises at tt (8.0 ns and 5.3 ns at ss_cold, 2.6 ns and 
 ff_hot). The second-integrator coefficients from `int2` are 2.1% (c2) and 2.5% (a2) below
 their capacitor ratios at tt, from the finite gain of the second OTA.
 
-What is still open is listed in `signoff/pending`. The first-integrator layout, the
+What is still open is listed in `signoff/pending`, including the findings of the second design review (R1 to R13 in `doc/design_review.rst`) that are not fixed yet. The first-integrator layout, the
 behavioural model, the sequencer flow and the four planted faults are not built yet.
 
 ## Run time
