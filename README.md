@@ -53,11 +53,13 @@ behavioural model, the sequencer flow and the four planted faults are not built 
 
 ## Run time
 
-The whole-macro transient (`system`, wake-up and 256 bits) is the longest run. Its ngspice time
-was 1233 s at tt and 1316 s at ss_cold, with seven such runs sharing the 8 cores, so the bench
-allows 44 minutes. A 20-cycle slice of conversion, timed as the difference between runs that stop
-20 cycles after the wake-up and at the wake-up (`make slice CORNER=tt`), took 68 s at tt and 90 s at ss_cold, again with seven runs
-sharing the cores.
+The whole-macro transient (`system`, wake-up and 256 bits) is the longest run. In the CI run of
+this landing, on a machine of 8 cores with the seven `system` runs sharing it, it progressed at
+about 2.2 to 2.5 us of simulated time a minute (ss_cold had reached 38.9 us of 121.8 us after 17.5
+minutes), about 55 minutes for the whole run. The last landing had timed 1233 s at tt and 1316 s
+at ss_cold, and that rate was not reproduced here; the cause is not found. The bench allows 80
+minutes, less than twice the projected run, to stay inside CI's time. A 20-cycle slice of
+conversion is timed by `make slice CORNER=tt`.
 
 ## Commands
 
