@@ -123,6 +123,12 @@ def dac_margins_ns(time, ph1, ph2, d, vdd, start=-np.inf):
     return opened * 1e9, closed * 1e9
 
 
+def cycle_moments(time, clk, vdd, after, lead):
+    """One sampling moment a cycle, lead before each rising clock edge, from after on."""
+    edges = crossings(time, clk, vdd / 2)
+    return edges[edges > after + lead] - lead
+
+
 def samples_at(time, wave, moments):
     """The wave at the given moments, linearly interpolated; every moment must lie inside the run."""
     time, wave = _checked(time, wave)

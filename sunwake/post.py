@@ -17,8 +17,7 @@ def cmfb(waves, vdd):
     """Cycles after RST falls until each integrator's output common mode stays within SETTLED of VOCM."""
     time = waves["time"]
     release = measure.first_crossing(time, waves["v(rst)"], vdd / 2, rising=False, what="RST")
-    edges = measure.crossings(time, waves["v(clk)"], vdd / 2)
-    moments = (edges[edges > release + SAMPLE_LEAD] - SAMPLE_LEAD)[:CM_CYCLES]
+    moments = measure.cycle_moments(time, waves["v(clk)"], vdd, release, SAMPLE_LEAD)[:CM_CYCLES]
     if moments.size < CM_CYCLES:
         raise measure.MeasureError(f"only {moments.size} cycles after RST falls, {CM_CYCLES} needed")
     values = {}

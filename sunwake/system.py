@@ -125,8 +125,7 @@ def level_settling_us(time, clk, vdd, release, waves, targets):
     Levels are read once a cycle, SAMPLE_LEAD before each rising CLK edge after the release. A
     level that is still outside at the end of the run gets None.
     """
-    edges = measure.crossings(time, clk, vdd / 2)
-    moments = edges[edges > release + SAMPLE_LEAD] - SAMPLE_LEAD
+    moments = measure.cycle_moments(time, clk, vdd, release, SAMPLE_LEAD)
     settled = {}
     for name, (wave, target) in LEVELS.items():
         samples = measure.samples_at(time, wave(waves), moments)
