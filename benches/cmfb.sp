@@ -2,6 +2,13 @@ sunwake common-mode settling of both integrators after reset
 .include support/macro.inc
 
 .param period=390.625n en_edge=2 clk_edge=18 rst_edge=26 cycles=104
+
+* COMMON-MODE STEP
+* The reset precharges every CMFB capacitor to its operating charge, so RST release alone
+* leaves almost no common-mode error. The chip's VREFN is held 20 mV low through the reset and
+* steps to its value at RST release, which moves VOCM1 by 20 mV and VOCM2 by 12.5 mV. Only the
+* refresh capacitors can carry the load gates to the new level.
+.param vrefn_dip=20m
 .options method=gear
 
 * INPUT

@@ -36,12 +36,49 @@ xdut vinp vinn vrefp vrefn clk pd dout valid vdda 0 vddd 0 sunwake_top
 xload_dout dout 0 0 vddd vddd dout_load sky130_fd_sc_hd__buf_1
 xload_valid valid 0 0 vddd vddd valid_load sky130_fd_sc_hd__buf_1
 
-.save v(valid) i(vdda) i(vddd)
+.save v(valid) v(vdda) i(vdda) i(vddd)
 .tran 5n 40u uic
 
-* Sleep current from 12 us after PD, supplies only
-.meas tran idd_a avg par('-i(vdda)-i(vddd)') from=32u to=40u
-.meas tran valid_before_pd max v(valid) from=18u to=19.9u
-.meas tran valid_asleep max v(valid) from=21u to=40u
-.meas tran idd_ua param='idd_a*1e6'
+.control
+set num_threads=1
+run
+
+* A failed meas keeps its old value, so each starts at one that prints nothing.
+let vdd_level = 0
+let valid_before_pd = 0
+let valid_asleep = 10
+let idda_awake_a = 0
+let idd_a = 1
+meas tran vdd_level avg v(vdda) from=18u to=19.9u
+
+* AWAKE BEFORE PD
+* The macro must be converting when PD rises: VALID high and VDDA at its conversion level. The
+* floor is half of the 169.5 uA that system draws from VDDA at ff_hot, the corner of this row.
+meas tran valid_before_pd min v(valid) from=18u to=19.9u
+meas tran valid_asleep max v(valid) from=21u to=40u
+let idda = -vdda#branch
+meas tran idda_awake_a avg idda from=18u to=19.9u
+
+* ASLEEP
+* Supplies only, from 12 us after PD. The references are the chip's, not the macro's.
+let idd = -vdda#branch - vddd#branch
+meas tran idd_a avg idd from=32u to=40u
+
+let idda_awake_ua = idda_awake_a * 1e6
+let idd_ua = idd_a * 1e6
+echo idda_awake_ua = $&idda_awake_ua
+if valid_before_pd < vdd_level / 2 | vdd_level < 1
+  echo VALID was not high before PD, no sleep current printed
+else
+  if valid_asleep > vdd_level / 2
+    echo VALID did not fall after PD, no sleep current printed
+  else
+    if idda_awake_ua < 84.75
+      echo VDDA was below its conversion level before PD, no sleep current printed
+    else
+      echo idd_ua = $&idd_ua
+    end
+  end
+end
+.endc
 .end

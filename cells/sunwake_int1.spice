@@ -83,7 +83,12 @@ xsavp AP PH2E VY VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xsbvp BP PH2E VY VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; C_B plate to VY
 
 * RESET P SIDE
+* The phases are stopped for most of the reset, so X and the amplifier input are pinned to their
+* operating levels. Left floating, they let the pair steer the tail away and the loads pull the
+* outputs to ground against the reset switches and the VOCM1 buffer.
 xrfp FP RST OUTP VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; clears C_F
+xrxp XP RST VOCM1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; X to VOCM1
+xryp YP RST VY VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, on the amplifier input
 
 * CAPACITORS N SIDE
 xcinn00 TINN XN sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; C_in 1.5 pF
@@ -159,6 +164,8 @@ xsbvn BN PH2E VY VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 
 * RESET N SIDE
 xrfn FN RST OUTN VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; clears C_F
+xrxn XN RST VOCM1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; X to VOCM1
+xryn YN RST VY VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, on the amplifier input
 
 * WIRE LOADS
 cw_tinp TINP VSSA 10f

@@ -10,10 +10,13 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
 * REFERENCE PINS
+* VREFN may sit vrefn_dip below its value until RST falls. A deck that sets it after this file
+* gives the common-mode loops a step of VOCM1, VOCM2 and VY to follow.
+.param vrefn_dip=0
 vrefp_src vrefp_s 0 {vrefp}
 rrefp vrefp_s vrefp 10
 crefp vrefp 0 100p
-vrefn_src vrefn_s 0 {vrefn}
+vrefn_src vrefn_s 0 pwl(0 {vrefn-vrefn_dip} {rst_edge*period+0.5n} {vrefn-vrefn_dip} {rst_edge*period+1.5n} {vrefn})
 rrefn vrefn_s vrefn 10
 crefn vrefn 0 100p
 
