@@ -4,6 +4,7 @@ sunwake differential loop phase margin of both integrators
 .include cells/sunwake_int2.spice
 .include probed/sunwake_int1_probed.spice
 .include probed/sunwake_int2_probed.spice
+.include probed/sunwake_bias_probed.spice
 
 
 * SUPPLY AND BIAS
@@ -153,6 +154,253 @@ else
   echo int2_deg = $&int2_deg
   echo int1_ugf_mhz = $&ugf1_mhz
   echo int2_ugf_mhz = $&ugf2_mhz
+end
+.endc
+
+* REFERENCE BUFFERS
+* Two enabled copies of the bias block, one with the plate loads that the integrators switch onto
+* VOCM1, VOCM2 and VY in PH1 and one with those of PH2. Each plate is its capacitance to ground
+* behind a kit switch of the integrator's own size with its gate at the supply:
+* PH1  VOCM1  C_in + C_H (2.5 pF) behind W = 2, both sides
+*      VOCM2  CMFB refresh capacitor (0.1 pF) behind W = 0.5, both sides
+*      VY     C_S2 (0.5 pF) behind W = 1 and C_FB2 (0.05 pF) behind W = 0.5, both sides
+* PH2  VY     C_A (0.25 pF) behind W = 1 and C_B (1.75 pF) behind W = 2, both sides
+vbuf_vdda buf_vdda 0 {vdd}
+vbuf_refn_src buf_refn_s 0 {vrefn}
+rbuf_refn buf_refn_s buf_vrefn 10
+cbuf_refn buf_vrefn 0 100p
+vbuf_en_src buf_en_s 0 {vdd}
+rbuf_en buf_en_s buf_en 50
+
+xbuf_ph1 buf_en buf_vrefn buf_ph1_vbp1 buf_ph1_vbp2 buf_ph1_vocm1 buf_ph1_vocm2 buf_ph1_vy buf_vdda 0 sunwake_bias_probed
+xbuf_ph2 buf_en buf_vrefn buf_ph2_vbp1 buf_ph2_vbp2 buf_ph2_vocm1 buf_ph2_vocm2 buf_ph2_vy buf_vdda 0 sunwake_bias_probed
+
+* PH1 PLATES
+xbuf_sxp buf_ph1_vocm1 buf_vdda buf_xp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbuf_sxn buf_ph1_vocm1 buf_vdda buf_xn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cbuf_xp buf_xp 0 2.5p
+cbuf_xn buf_xn 0 2.5p
+xbuf_rpo buf_ph1_vocm2 buf_vdda buf_rpo 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbuf_rno buf_ph1_vocm2 buf_vdda buf_rno 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cbuf_rpo buf_rpo 0 0.1p
+cbuf_rno buf_rno 0 0.1p
+xbuf_sqp buf_ph1_vy buf_vdda buf_qp 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuf_sqn buf_ph1_vy buf_vdda buf_qn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cbuf_qp buf_qp 0 0.5p
+cbuf_qn buf_qn 0 0.5p
+xbuf_srp buf_ph1_vy buf_vdda buf_rp 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbuf_srn buf_ph1_vy buf_vdda buf_rn 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cbuf_rp buf_rp 0 0.05p
+cbuf_rn buf_rn 0 0.05p
+
+* PH2 PLATES
+xbuf_savp buf_ph2_vy buf_vdda buf_ap 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuf_savn buf_ph2_vy buf_vdda buf_an 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cbuf_ap buf_ap 0 0.25p
+cbuf_an buf_an 0 0.25p
+xbuf_sbvp buf_ph2_vy buf_vdda buf_bp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbuf_sbvn buf_ph2_vy buf_vdda buf_bn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cbuf_bp buf_bp 0 1.75p
+cbuf_bn buf_bn 0 1.75p
+
+* BIAS CHECK
+* One unit device on each copy's VBP1 into 1 V shows that the core really started.
+xbuf_unit1 buf_unit1 buf_ph1_vbp1 buf_vdda buf_vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbuf_unit2 buf_unit2 buf_ph2_vbp1 buf_vdda buf_vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vbuf_unit1 buf_unit1 0 1.0
+vbuf_unit2 buf_unit2 0 1.0
+
+* CURRENT INJECTION
+ibuf_ph1_1 0 xbuf_ph1.xbuf1.fba dc 0 ac 0
+ibuf_ph1_2 0 xbuf_ph1.xbuf2.fba dc 0 ac 0
+ibuf_ph1_3 0 xbuf_ph1.xbuf3.fba dc 0 ac 0
+ibuf_ph2_1 0 xbuf_ph2.xbuf1.fba dc 0 ac 0
+ibuf_ph2_2 0 xbuf_ph2.xbuf2.fba dc 0 ac 0
+ibuf_ph2_3 0 xbuf_ph2.xbuf3.fba dc 0 ac 0
+
+.control
+set num_threads=1
+op
+
+* BIAS RUNNING
+* A core stuck off gives no margin. Each copy's unit current must lie within 0.6 to 1.5 times 5 uA.
+let buf_unit_ph1 = i(vbuf_unit1) / 5e-6
+let buf_unit_ph2 = i(vbuf_unit2) / 5e-6
+let buf_running = 0
+if buf_unit_ph1 > 0.6 and buf_unit_ph1 < 1.5 and buf_unit_ph2 > 0.6 and buf_unit_ph2 < 1.5
+  let buf_running = 1
+end
+let buf_ibias_ua = i(vbuf_unit1) * 1e6
+echo buffer_ibias_ua = $&buf_ibias_ua
+set buf_started = $&buf_running
+
+* VOLTAGE INJECTION
+alter @v.xbuf_ph1.xbuf1.vloop[acmag] = 1
+alter @v.xbuf_ph1.xbuf2.vloop[acmag] = 1
+alter @v.xbuf_ph1.xbuf3.vloop[acmag] = 1
+alter @v.xbuf_ph2.xbuf1.vloop[acmag] = 1
+alter @v.xbuf_ph2.xbuf2.vloop[acmag] = 1
+alter @v.xbuf_ph2.xbuf3.vloop[acmag] = 1
+ac dec 40 10 1g
+set buf_plot_a = $curplot
+
+* CURRENT INJECTION
+alter @v.xbuf_ph1.xbuf1.vloop[acmag] = 0
+alter @v.xbuf_ph1.xbuf2.vloop[acmag] = 0
+alter @v.xbuf_ph1.xbuf3.vloop[acmag] = 0
+alter @v.xbuf_ph2.xbuf1.vloop[acmag] = 0
+alter @v.xbuf_ph2.xbuf2.vloop[acmag] = 0
+alter @v.xbuf_ph2.xbuf3.vloop[acmag] = 0
+alter @ibuf_ph1_1[acmag] = 1
+alter @ibuf_ph1_2[acmag] = 1
+alter @ibuf_ph1_3[acmag] = 1
+alter @ibuf_ph2_1[acmag] = 1
+alter @ibuf_ph2_2[acmag] = 1
+alter @ibuf_ph2_3[acmag] = 1
+ac dec 40 10 1g
+
+* LOOP GAINS
+* A failed meas keeps its old value, so each crossover starts at a marker. The probe formula
+* gives a negative-feedback loop a phase near 0 at 10 Hz, which is checked as well.
+let buf_valid = 1
+
+let buf_va = {$buf_plot_a}.v(xbuf_ph1.xbuf1.fba)
+let buf_ia = {$buf_plot_a}.i(v.xbuf_ph1.xbuf1.vloop)
+let buf_vb = v(xbuf_ph1.xbuf1.fba)
+let buf_ib = i(v.xbuf_ph1.xbuf1.vloop)
+let buf_loop = -1 / (1 - 1 / (2 * (buf_ia * buf_vb - buf_va * buf_ib) + buf_va + buf_ib))
+let buf_gain = db(buf_loop)
+let buf_phase = 180 / pi * cph(buf_loop)
+let buf_ugf = -1
+let buf_crossing = 1e9
+meas ac buf_ugf when buf_gain=0 fall=1
+meas ac buf_crossing find buf_phase when buf_gain=0 fall=1
+if buf_ugf < 0 | buf_crossing = 1e9 | abs(buf_phase[0]) > 30
+  let buf_valid = 0
+end
+let buf_deg_ph1_vocm1 = 180 + buf_crossing
+let buf_ugf_ph1_vocm1 = buf_ugf / 1e6
+
+let buf_va = {$buf_plot_a}.v(xbuf_ph1.xbuf2.fba)
+let buf_ia = {$buf_plot_a}.i(v.xbuf_ph1.xbuf2.vloop)
+let buf_vb = v(xbuf_ph1.xbuf2.fba)
+let buf_ib = i(v.xbuf_ph1.xbuf2.vloop)
+let buf_loop = -1 / (1 - 1 / (2 * (buf_ia * buf_vb - buf_va * buf_ib) + buf_va + buf_ib))
+let buf_gain = db(buf_loop)
+let buf_phase = 180 / pi * cph(buf_loop)
+let buf_ugf = -1
+let buf_crossing = 1e9
+meas ac buf_ugf when buf_gain=0 fall=1
+meas ac buf_crossing find buf_phase when buf_gain=0 fall=1
+if buf_ugf < 0 | buf_crossing = 1e9 | abs(buf_phase[0]) > 30
+  let buf_valid = 0
+end
+let buf_deg_ph1_vocm2 = 180 + buf_crossing
+let buf_ugf_ph1_vocm2 = buf_ugf / 1e6
+
+let buf_va = {$buf_plot_a}.v(xbuf_ph1.xbuf3.fba)
+let buf_ia = {$buf_plot_a}.i(v.xbuf_ph1.xbuf3.vloop)
+let buf_vb = v(xbuf_ph1.xbuf3.fba)
+let buf_ib = i(v.xbuf_ph1.xbuf3.vloop)
+let buf_loop = -1 / (1 - 1 / (2 * (buf_ia * buf_vb - buf_va * buf_ib) + buf_va + buf_ib))
+let buf_gain = db(buf_loop)
+let buf_phase = 180 / pi * cph(buf_loop)
+let buf_ugf = -1
+let buf_crossing = 1e9
+meas ac buf_ugf when buf_gain=0 fall=1
+meas ac buf_crossing find buf_phase when buf_gain=0 fall=1
+if buf_ugf < 0 | buf_crossing = 1e9 | abs(buf_phase[0]) > 30
+  let buf_valid = 0
+end
+let buf_deg_ph1_vy = 180 + buf_crossing
+let buf_ugf_ph1_vy = buf_ugf / 1e6
+
+let buf_va = {$buf_plot_a}.v(xbuf_ph2.xbuf1.fba)
+let buf_ia = {$buf_plot_a}.i(v.xbuf_ph2.xbuf1.vloop)
+let buf_vb = v(xbuf_ph2.xbuf1.fba)
+let buf_ib = i(v.xbuf_ph2.xbuf1.vloop)
+let buf_loop = -1 / (1 - 1 / (2 * (buf_ia * buf_vb - buf_va * buf_ib) + buf_va + buf_ib))
+let buf_gain = db(buf_loop)
+let buf_phase = 180 / pi * cph(buf_loop)
+let buf_ugf = -1
+let buf_crossing = 1e9
+meas ac buf_ugf when buf_gain=0 fall=1
+meas ac buf_crossing find buf_phase when buf_gain=0 fall=1
+if buf_ugf < 0 | buf_crossing = 1e9 | abs(buf_phase[0]) > 30
+  let buf_valid = 0
+end
+let buf_deg_ph2_vocm1 = 180 + buf_crossing
+let buf_ugf_ph2_vocm1 = buf_ugf / 1e6
+
+let buf_va = {$buf_plot_a}.v(xbuf_ph2.xbuf2.fba)
+let buf_ia = {$buf_plot_a}.i(v.xbuf_ph2.xbuf2.vloop)
+let buf_vb = v(xbuf_ph2.xbuf2.fba)
+let buf_ib = i(v.xbuf_ph2.xbuf2.vloop)
+let buf_loop = -1 / (1 - 1 / (2 * (buf_ia * buf_vb - buf_va * buf_ib) + buf_va + buf_ib))
+let buf_gain = db(buf_loop)
+let buf_phase = 180 / pi * cph(buf_loop)
+let buf_ugf = -1
+let buf_crossing = 1e9
+meas ac buf_ugf when buf_gain=0 fall=1
+meas ac buf_crossing find buf_phase when buf_gain=0 fall=1
+if buf_ugf < 0 | buf_crossing = 1e9 | abs(buf_phase[0]) > 30
+  let buf_valid = 0
+end
+let buf_deg_ph2_vocm2 = 180 + buf_crossing
+let buf_ugf_ph2_vocm2 = buf_ugf / 1e6
+
+let buf_va = {$buf_plot_a}.v(xbuf_ph2.xbuf3.fba)
+let buf_ia = {$buf_plot_a}.i(v.xbuf_ph2.xbuf3.vloop)
+let buf_vb = v(xbuf_ph2.xbuf3.fba)
+let buf_ib = i(v.xbuf_ph2.xbuf3.vloop)
+let buf_loop = -1 / (1 - 1 / (2 * (buf_ia * buf_vb - buf_va * buf_ib) + buf_va + buf_ib))
+let buf_gain = db(buf_loop)
+let buf_phase = 180 / pi * cph(buf_loop)
+let buf_ugf = -1
+let buf_crossing = 1e9
+meas ac buf_ugf when buf_gain=0 fall=1
+meas ac buf_crossing find buf_phase when buf_gain=0 fall=1
+if buf_ugf < 0 | buf_crossing = 1e9 | abs(buf_phase[0]) > 30
+  let buf_valid = 0
+end
+let buf_deg_ph2_vy = 180 + buf_crossing
+let buf_ugf_ph2_vy = buf_ugf / 1e6
+
+* REPORT
+* Each buffer's figure is the worse of its two phase loads.
+if $buf_started = 0
+  echo the bias core did not start, no buffer figures printed
+else
+  if buf_valid = 0
+    echo a buffer loop had no crossover or no negative feedback, no buffer figures printed
+  else
+    let buffer_vocm1_deg = buf_deg_ph1_vocm1
+    let buffer_vocm1_ugf_mhz = buf_ugf_ph1_vocm1
+    if buf_deg_ph2_vocm1 < buf_deg_ph1_vocm1
+      let buffer_vocm1_deg = buf_deg_ph2_vocm1
+      let buffer_vocm1_ugf_mhz = buf_ugf_ph2_vocm1
+    end
+    let buffer_vocm2_deg = buf_deg_ph1_vocm2
+    let buffer_vocm2_ugf_mhz = buf_ugf_ph1_vocm2
+    if buf_deg_ph2_vocm2 < buf_deg_ph1_vocm2
+      let buffer_vocm2_deg = buf_deg_ph2_vocm2
+      let buffer_vocm2_ugf_mhz = buf_ugf_ph2_vocm2
+    end
+    let buffer_vy_deg = buf_deg_ph1_vy
+    let buffer_vy_ugf_mhz = buf_ugf_ph1_vy
+    if buf_deg_ph2_vy < buf_deg_ph1_vy
+      let buffer_vy_deg = buf_deg_ph2_vy
+      let buffer_vy_ugf_mhz = buf_ugf_ph2_vy
+    end
+    let buffer_deg = min(buffer_vocm1_deg, min(buffer_vocm2_deg, buffer_vy_deg))
+    echo buffer_deg = $&buffer_deg
+    echo buffer_vocm1_deg = $&buffer_vocm1_deg
+    echo buffer_vocm1_ugf_mhz = $&buffer_vocm1_ugf_mhz
+    echo buffer_vocm2_deg = $&buffer_vocm2_deg
+    echo buffer_vocm2_ugf_mhz = $&buffer_vocm2_ugf_mhz
+    echo buffer_vy_deg = $&buffer_vy_deg
+    echo buffer_vy_ugf_mhz = $&buffer_vy_ugf_mhz
+  end
 end
 .endc
 .end

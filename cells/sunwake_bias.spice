@@ -46,9 +46,9 @@ xld2 L2 ENA L1 VSSA sky130_fd_pr__nfet_01v8 w=0.43 l=20 ad=0.12 as=0.12 pd=1.44 
 xld1 L1 ENA VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.43 l=20 ad=0.12 as=0.12 pd=1.44 ps=1.44 $ the ss model fails at exactly 0.42 by 20
 
 * BUFFERS
-xbuf1 VREFN VOCM1 VBP2 VDDA VSSA sunwake_bias_buffer
-xbuf2 VOCM2_REF VOCM2 VBP2 VDDA VSSA sunwake_bias_buffer
-xbuf3 VY_REF VY VBP2 VDDA VSSA sunwake_bias_buffer
+xbuf1 VREFN VOCM1 VBP2 ENA VDDA VSSA sunwake_bias_buffer
+xbuf2 VOCM2_REF VOCM2 VBP2 ENA VDDA VSSA sunwake_bias_buffer
+xbuf3 VY_REF VY VBP2 ENA VDDA VSSA sunwake_bias_buffer
 
 * DECOUPLING
 xcvocm1 VOCM1 VSSA sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF
@@ -77,24 +77,44 @@ cw_vocm2 VOCM2 VSSA 20f
 cw_vy VY VSSA 20f
 .ends
 
-.subckt sunwake_bias_buffer IN OUT VBP VDDA VSSA
+.subckt sunwake_bias_buffer IN OUT VBP EN VDDA VSSA
 
 * INPUT STAGE
-xtail TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit, 0.6 uA
-xfb MIRROR OUT TAIL TAIL sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, well at source
-xin GATE IN TAIL TAIL sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, well at source
+* Each input device has its own tail, and the resistor between the sources sets the stage's
+* transconductance. The slew current then stays at the full tail, so a small Miller capacitor
+* gives a low crossover and a fast start-up.
+xtailin SIN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit, 0.6 uA
+xtailfb SFB VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit, 0.6 uA
+xdeg SIN SFB VSSA sky130_fd_pr__res_high_po w=0.35 l=400 $ about 400 kohm, gm near 3.5 uS
+xin PAIR IN SIN SIN sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, well at source
+xfb MIRROR OUT SFB SFB sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, well at source
 xmd MIRROR MIRROR VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, low offset
 xmo GATE MIRROR VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, low offset
 
 * OUTPUT STAGE
-* The NMOS sinks whatever the integrators push in, the PMOS sources at most 2.5 uA.
-xsink OUT GATE VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink, about 70 uS
-xsource OUT VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units, 2.5 uA
-xcc GATE OUT sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF Miller, stable with 10 pF at OUT
+xsink OUT GATE VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same current density as the mirror
+xsource1 OUT VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource2 OUT VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource3 OUT VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource4 OUT VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource5 OUT VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource6 OUT VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource7 OUT VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcc GATE OUT sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 0.65 pF Miller
+
+* POWER-DOWN
+* GATE is held at VDDA, so the sink holds OUT at VSSA. At EN the input stage first slews GATE
+* down and OUT then rises from below, with no overshoot from a sink that starts off. The switch
+* opens the input device's drain in power-down, because GATE at VDDA would otherwise drive it
+* backwards into the resistor and the mirror (6 uA at tt).
+xpd GATE EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdsw PAIR EN GATE VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE LOADS
-cw_tail TAIL VSSA 5f
+cw_sin SIN VSSA 5f
+cw_sfb SFB VSSA 5f
 cw_mirror MIRROR VSSA 5f
+cw_pair PAIR VSSA 2f
 cw_gate GATE VSSA 5f
 cw_out OUT VSSA 5f
 .ends

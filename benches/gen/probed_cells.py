@@ -21,6 +21,10 @@ PROBED = {
     "sunwake_int2": ("cells/sunwake_int2.spice", {
         "sunwake_int2": {"xota": [(0, "GNA", "vloopn"), (1, "GPA", "vloopp")]},
     }),
+    "sunwake_bias": ("cells/sunwake_bias.spice", {
+        "sunwake_bias": {},
+        "sunwake_bias_buffer": {"xfb": [(1, "FBA", "vloop")]},
+    }),
 }
 
 
