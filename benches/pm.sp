@@ -161,7 +161,8 @@ end
 * Two enabled copies of the bias block, one with the plate loads that the integrators switch onto
 * VOCM1, VOCM2 and VY in PH1 and one with those of PH2. Each plate is its capacitance to ground
 * behind a kit switch of the integrator's own size with its gate at the supply:
-* PH1  VOCM1  C_in + C_H (2.5 pF) behind W = 2, both sides
+* PH1  VOCM1  C_in + C_H (2.5 pF) behind W = 2, and the CMFB refresh capacitor (0.1 pF) behind
+*             W = 0.5, both sides
 *      VOCM2  CMFB refresh capacitor (0.1 pF) behind W = 0.5, both sides
 *      VY     C_S2 (0.5 pF) behind W = 1 and C_FB2 (0.05 pF) behind W = 0.5, both sides
 * PH2  VY     C_A (0.25 pF) behind W = 1 and C_B (1.75 pF) behind W = 2, both sides
@@ -180,10 +181,14 @@ xbuf_sxp buf_ph1_vocm1 buf_vdda buf_xp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0
 xbuf_sxn buf_ph1_vocm1 buf_vdda buf_xn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cbuf_xp buf_xp 0 2.5p
 cbuf_xn buf_xn 0 2.5p
-xbuf_rpo buf_ph1_vocm2 buf_vdda buf_rpo 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xbuf_rno buf_ph1_vocm2 buf_vdda buf_rno 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-cbuf_rpo buf_rpo 0 0.1p
-cbuf_rno buf_rno 0 0.1p
+xbuf_rpo1 buf_ph1_vocm1 buf_vdda buf_rpo1 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbuf_rno1 buf_ph1_vocm1 buf_vdda buf_rno1 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cbuf_rpo1 buf_rpo1 0 0.1p
+cbuf_rno1 buf_rno1 0 0.1p
+xbuf_rpo2 buf_ph1_vocm2 buf_vdda buf_rpo2 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbuf_rno2 buf_ph1_vocm2 buf_vdda buf_rno2 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cbuf_rpo2 buf_rpo2 0 0.1p
+cbuf_rno2 buf_rno2 0 0.1p
 xbuf_sqp buf_ph1_vy buf_vdda buf_qp 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbuf_sqn buf_ph1_vy buf_vdda buf_qn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cbuf_qp buf_qp 0 0.5p

@@ -39,14 +39,6 @@ VBP2 current low
 The quarter-width mirror gave 0.94 uA instead of 1.25 uA in the unit device, because its VDS and
 the diode's differ. The mirror device is trimmed to W = 1.8 um for 1.23 uA at tt.
 
-Open: reference start-up overshoot
-----------------------------------
-
-From a zero state the buffer outputs are charged by their PMOS sources before the Miller stage has
-turned the sinks on. VOCM1 and VOCM2 overshoot to about 0.58 V and VY to about 0.43 V, and all
-three are within 5 mV of their final values 4.4 us after EN rises. This is within the wake-up
-wait of the sequencer, but it is not mended.
-
 Phase generator too heavy for the whole-macro run
 -------------------------------------------------
 
@@ -102,27 +94,27 @@ W = 0.5 L = 20, which passes the check at tt, ss and ff and draws 0.35 uA at ss_
 Bias results over corners
 -------------------------
 
-From `benches/bias.sp` with the fixes above:
+From `benches/bias.sp` with the fixes above and the reference buffers described below:
 
 ========================  ======  =======  ======
 Figure                    tt      ss_cold  ff_hot
 ========================  ======  =======  ======
-start_us                  0.93    1.72     0.53
+start_us                  1.14    2.04     0.71
 ibias1_ua (5)             4.99    3.57     6.74
 ibias2_ua (1.25)          1.23    0.80     1.77
-idd_ua                    16.4    10.8     23.2
-idd_off_na                0.03    0.02     0.21
+idd_ua                    39.1    25.8     55.4
+idd_off_na                0.08    0.07     0.37
 vbp_off_mv                0       0        0
-vocm1_v (0.40)            0.400   0.400    0.400
-vocm2_v (0.25)            0.248   0.242    0.251
-vy_v (0.20)               0.198   0.193    0.201
-levels_us                 3.60    5.70     2.43
+vocm1_v (0.40)            0.401   0.401    0.397
+vocm2_v (0.25)            0.248   0.243    0.248
+vy_v (0.20)               0.198   0.193    0.198
+levels_us                 2.02    3.33     1.33
 ========================  ======  =======  ======
 
 The VBP2 current falls to 0.224 of the VBP1 current at ss_cold (0.247 at tt, 0.263 at ff_hot),
-because the drain of its NMOS mirror sits at VBP2 and not at NBIAS. The reference overshoot noted
-above remains, and at ss_cold the levels are within 5 mV of their final values 5.7 us after EN
-rises.
+because the drain of its NMOS mirror sits at VBP2 and not at NBIAS. The seven source units of
+each buffer load VBP2, so the bias takes 0.2 to 0.3 us longer to start than with the earlier
+two-unit buffers.
 
 Bias ladder on a failing ss model bin
 -------------------------------------
@@ -159,3 +151,90 @@ switch gate dips 43 mV below VSSA when the DAC steps the plate and the other swi
 pin. A weaker, longer follower and a slower bottom-plate discharge cut the pin dip at turn-off
 from 0.31 V to about 0.08 V in a reduced bench, but a stronger hold on the off gate is still
 needed.
+
+Reference buffers with too little phase margin
+----------------------------------------------
+
+The two-stage buffer with a 2 pF Miller capacitor and a two-unit PMOS source was run in the
+buffer section of `benches/pm.sp`, with its decoupling capacitor and the plates that the
+integrators switch onto VOCM1, VOCM2 and VY. The worst margin was 41.9 deg at tt, 39.1 deg at
+ss_cold and 41.4 deg at ff_hot, always on VY, against the specification's 55 deg. The output
+pole (about 70 uS into 10 pF plus 4 pF of plates) sat close to the crossover.
+
+A single-stage buffer with the decoupling capacitor as its only pole has the margin, but a
+follower of one stage carries a DC load only through the imbalance of its input pair. With 7.5 uA
+of output current, a 5 uA load takes two thirds of the pair's tail, which in weak inversion is an
+input difference of about 50 mV, while the integrators' reset needs each buffer to hold its level within a few millivolts at 5 uA of either
+sign. The buffer is therefore still a two-stage Miller amplifier, changed as follows:
+
+* The output source is seven unit devices on VBP2 (8.75 uA at tt, 5.6 uA at ss_cold), which
+  raises the sink's transconductance and moves the output pole up.
+* Each input device has its own half-unit tail, and a 400 kohm high-poly resistor between the two
+  sources sets the stage's transconductance near 3.5 uS. The Miller capacitor is then only
+  0.65 pF and the slew current stays at the full tail.
+
+The bias block draws 39.1 uA at tt against 16.4 uA before, so the three buffers take about
+32 uA together. The margins from `pm` are:
+
+========================  ======  =======  ======
+Figure                    tt      ss_cold  ff_hot
+========================  ======  =======  ======
+buffer_deg (55)           64.9    63.1     65.6
+buffer_vocm1_deg          71.4    68.5     71.3
+buffer_vocm2_deg          79.1    77.9     79.6
+buffer_vy_deg             64.9    63.1     65.6
+buffer_vocm1_ugf_mhz      0.83    0.72     1.05
+buffer_vocm2_ugf_mhz      0.84    0.69     1.07
+buffer_vy_ugf_mhz         0.78    0.63     0.98
+========================  ======  =======  ======
+
+The figure catches a broken compensation. With the degeneration resistor at a tenth of its length
+the worst margin fell to 41.1 deg at tt, and with the Miller capacitor at half its area to
+52.1 deg. Halving the decoupling capacitors raised it to 71.5 deg, because the output pole then
+moves up, so that case is not caught by this figure. The crossover stays near 0.8 MHz, below the
+clock, so the buffers still recover from the plate charge over more than one phase and the
+decoupling capacitors carry the charge within a cycle.
+
+Reference start-up overshoot
+----------------------------
+
+From a zero state the outputs of the earlier buffer were charged by the PMOS sources before the
+Miller stage had turned the sinks on. VOCM1 and VOCM2 overshot to about 0.58 V and VY to about
+0.43 V. In power-down the buffer now holds GATE at VDDA, so the sink holds OUT at VSSA and the
+Miller capacitor starts charged. At EN the input stage first slews GATE down and OUT then rises
+from below. `benches/blocks/buffers.sp` starts the bias block from a zero state, raises EN at
+1 us and then steps a 5 uA load onto each output, first sourced and then sunk. Its figures are
+the worst of the three outputs:
+
+========================  ======  =======  ======
+Figure                    tt      ss_cold  ff_hot
+========================  ======  =======  ======
+overshoot_mv              5.7     16.0     2.5
+settle_us                 1.86    3.12     1.24
+step_dip_mv               33.1    53.8     25.4
+step_bump_mv              22.0    25.1     19.5
+hold_mv                   1.05    2.03     1.08
+recover_us                0.44    2.31     0.28
+========================  ======  =======  ======
+
+The overshoot is always on VY, and settle_us is the time from EN rising until every output stays
+within 10 mV of its level, well inside the 16 cycles (6.25 us) of the bias wait. hold_mv is the
+DC shift at 5 uA of either sign, and recover_us the time to return within 10 mV after the source
+step. The deck is not yet a bench of `signoff/sunwake.toml`, so these figures come from a
+configuration that includes it and adds the deck as one bench.
+
+Power-down current through the input device
+-------------------------------------------
+
+With GATE held at VDDA in power-down, the bias bench printed `idd_off_na` of 6029 at tt and
+11532 at ff_hot. GATE drove the first input device backwards (its gate is at VREFN or a ladder
+tap), and the current ran through the degeneration resistor, the other input device and the
+mirror diode to VSSA. A switch on EN now opens that device's drain in power-down, and the figure
+is back at 0.08 nA at tt and 0.37 nA at ff_hot.
+
+Open: slow recovery from a 5 uA source step at ss_cold
+------------------------------------------------------
+
+At ss_cold the source units give only 5.6 uA, so a 5 uA source step leaves the sink nearly off,
+and the level takes 2.31 us to return within 10 mV (0.44 us at tt). An eighth source unit would
+help at a cost of 3.75 uA at tt.
