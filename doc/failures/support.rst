@@ -195,6 +195,13 @@ moves up, so that case is not caught by this figure. The crossover stays near 0.
 clock, so the buffers still recover from the plate charge over more than one phase and the
 decoupling capacitors carry the charge within a cycle.
 
+A copy of the `cmfb` deck, cut to 40 cycles after RST release and saving the loaded and the
+unloaded levels, was run at ss_cold. Over cycles 30 to 40 VOCM1 stayed within -5.6 and +4.3 mV of
+the unloaded VOCM1 and within 1.3 mV of it when PH1 falls. VOCM2 and VY stayed within 2 mV. During
+reset VOCM1 was still 216 to 395 mV low, because the first OTA draws more current out of VOCM1
+through its reset switches than the 5.6 uA that the source units give at ss_cold. That is the
+integrators' reset fault, not the buffer's.
+
 Reference start-up overshoot
 ----------------------------
 
