@@ -1,17 +1,28 @@
 .subckt sunwake_dac D PH1 PH2 VREFP VREFN TINP TINN TAP TAN FBP FBN VDDD VSSD
 
+* DELAYED PHASES
+* Each enable also waits for a copy of its phase delayed by an inverter slewing a MIM, so a
+* plate switch closes well after the integrator switches on the other plates of its capacitors.
+* A NAND delay alone gave 0.19 ns at ff_hot. The phase itself still opens the switch at once.
+xd1inv PH1 VSSD VSSD VDDD VDDD PH1S sky130_fd_sc_hd__inv_1
+xd1cap PH1S VSSD sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; about 0.4 pF, 1.5 ns at ff_hot
+xd1out PH1S VSSD VSSD VDDD VDDD PH1D sky130_fd_sc_hd__inv_1
+xd2inv PH2 VSSD VSSD VDDD VDDD PH2S sky130_fd_sc_hd__inv_1
+xd2cap PH2S VSSD sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; about 0.4 pF, 1.5 ns at ff_hot
+xd2out PH2S VSSD VSSD VDDD VDDD PH2D sky130_fd_sc_hd__inv_1
+
 * SWITCH ENABLES
 * A switch is enabled only while its own phase is high, and D moves only while both phases are
 * low, so VREFP never meets VREFN. Names give the phase and the data level that closes the switch.
 xdinv D VSSD VSSD VDDD VDDD DB sky130_fd_sc_hd__inv_1
-xp2d PH2 D VSSD VSSD VDDD VDDD P2D_B sky130_fd_sc_hd__nand2_1
-xp2db PH2 DB VSSD VSSD VDDD VDDD P2DB_B sky130_fd_sc_hd__nand2_1
-xp1d PH1 D VSSD VSSD VDDD VDDD P1D_B sky130_fd_sc_hd__nand2_1
-xp1db PH1 DB VSSD VSSD VDDD VDDD P1DB_B sky130_fd_sc_hd__nand2_1
-xn2d PH2 D VSSD VSSD VDDD VDDD N2D sky130_fd_sc_hd__and2_1
-xn2db PH2 DB VSSD VSSD VDDD VDDD N2DB sky130_fd_sc_hd__and2_1
-xn1d PH1 D VSSD VSSD VDDD VDDD N1D sky130_fd_sc_hd__and2_1
-xn1db PH1 DB VSSD VSSD VDDD VDDD N1DB sky130_fd_sc_hd__and2_1
+xp2d PH2D PH2 D VSSD VSSD VDDD VDDD P2D_B sky130_fd_sc_hd__nand3_1
+xp2db PH2D PH2 DB VSSD VSSD VDDD VDDD P2DB_B sky130_fd_sc_hd__nand3_1
+xp1d PH1D PH1 D VSSD VSSD VDDD VDDD P1D_B sky130_fd_sc_hd__nand3_1
+xp1db PH1D PH1 DB VSSD VSSD VDDD VDDD P1DB_B sky130_fd_sc_hd__nand3_1
+xn2d PH2D PH2 D VSSD VSSD VDDD VDDD N2D sky130_fd_sc_hd__and3_1
+xn2db PH2D PH2 DB VSSD VSSD VDDD VDDD N2DB sky130_fd_sc_hd__and3_1
+xn1d PH1D PH1 D VSSD VSSD VDDD VDDD N1D sky130_fd_sc_hd__and3_1
+xn1db PH1D PH1 DB VSSD VSSD VDDD VDDD N1DB sky130_fd_sc_hd__and3_1
 
 * C_IN PLATES, PH2
 xtinp_p TINP P2D_B VREFP VDDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1.5 pF in a few ns
@@ -41,6 +52,10 @@ cw_d D VSSD 5f
 cw_db DB VSSD 5f
 cw_ph1 PH1 VSSD 10f
 cw_ph2 PH2 VSSD 10f
+cw_ph1s PH1S VSSD 2f
+cw_ph1d PH1D VSSD 5f
+cw_ph2s PH2S VSSD 2f
+cw_ph2d PH2D VSSD 5f
 cw_p2d_b P2D_B VSSD 5f
 cw_p2db_b P2DB_B VSSD 5f
 cw_p1d_b P1D_B VSSD 5f

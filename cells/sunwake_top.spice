@@ -24,7 +24,7 @@ xsample_ap VINP TAP PH2 PH2B VDDA VSSA sunwake_bootsw
 xsample_an VINN TAN PH2 PH2B VDDA VSSA sunwake_bootsw
 
 * LOOP
-xdac D PH1 PH2 VREFP VREFN TINP TINN TAP TAN FBP FBN VDDD VSSD sunwake_dac
+xdac D PH1 PH2 VREFP VREFN TINP TINN TAP TAN FBP FBN VDDA VSSA sunwake_dac
 xint1 TINP TINN TAP TAN V1P V1N PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB RST RSTB VOCM1 VY VBP1 VDDA VSSA sunwake_int1
 xint2 V1P V1N FBP FBN V2P V2N PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB RST RSTB VOCM2 VY VBP2 VDDA VSSA sunwake_int2
 xcomp V2P V2N CMP RST D DB VDDD VSSD sunwake_comp
