@@ -159,3 +159,47 @@ switch gate dips 43 mV below VSSA when the DAC steps the plate and the other swi
 pin. A weaker, longer follower and a slower bottom-plate discharge cut the pin dip at turn-off
 from 0.31 V to about 0.08 V in a reduced bench, but a stronger hold on the off gate is still
 needed.
+
+Bootstrapped switch gate-to-bulk and turn-on stress
+---------------------------------------------------
+
+The stress bench (``benches/stress.sp``, input at 0.4 V and 1.4 V from 1 kOhm, phases from
+``sunwake_phases``, plates driven by the DAC) gave 3.26 V at ff_hot on the first switch. The
+boosted gate faced the grounded bulk of the switch, the follower and the PG hold device. These
+three devices now sit in an isolated p-well on BOT, which brings their gate-to-bulk voltage down
+to the boost (1.84 V). The boost capacitor is 0.2 pF instead of 0.4 pF, so the gate rises about
+1.57 V above the input at ff_hot.
+
+With that fixed, the worst figure was 2.074 V on xpgup. At turn-on, PH1B falls before PH1 rises,
+so the MID hold pulled the gate up through xgateoff before CK arrived. BOT then rose early and
+lifted TOP and PG above VDDA. The MID hold is removed. MID now rises through xgateoff to VDDA less
+a threshold and floats there while the switch is on, which also stops the rising gate from
+kicking it above the rail (it reached 2.029 V with the hold).
+
+Open: phase-line overshoot and off-gate dip
+-------------------------------------------
+
+The kit phase buffers overshoot the rails by 10 to 25 mV for about 0.1 ns at ff_hot. When a PH1
+switch closes, the input pin at 1 kOhm falls by 0.77 V in under 1 ns, and this step couples into
+the gate of the open PH2 switch on the same pin, which dips 20 to 49 mV below VSSA. Both appear
+across devices that have their other terminal on the opposite rail. We tried these changes:
+
+- CK and CKB through 120 kOhm poly resistors: the gate load of xpgstart is then lifted by the
+  rising BOT and PG, and CKF reached 2.058 V.
+- CKB through 120 kOhm and CK unfiltered, with a wider MID pull-down: 2.013 V (TOP against the
+  gate at turn-on).
+- CK through 26 kOhm and CKB through 120 kOhm, with the wider MID pull-down: 2.011 V.
+- Both clocks through 26 kOhm, or CKB through 26 kOhm and CK unfiltered: 2.243 V and 2.244 V.
+
+The cell keeps the third variant. The row ``switch_stress`` still misses its limit by about
+31 mV. Note that the slow CKBF also keeps the gate pull-down on for about 1 ns after the boost
+starts, which costs part of the boost charge.
+
+DAC plate order on one gate delay
+---------------------------------
+
+The DAC's plate switches closed 0.10 ns after the integrator switches at ff_hot in the ``dac``
+bench (``order_ns``), because each enable was one NAND or AND of the phase and D. Every enable is
+now a 3-input gate that also waits for a copy of its phase delayed by a kit inverter and a
+0.4 pF MIM. The margin is 2.61, 4.55 and 1.76 ns at tt, ss_cold and ff_hot, and the phase still
+opens the switch through one gate. The DAC's supply pins now go to VDDA and VSSA at the top level.
