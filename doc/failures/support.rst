@@ -245,6 +245,7 @@ Open: slow recovery from a 5 uA source step at ss_cold
 At ss_cold the source units give only 5.6 uA, so a 5 uA source step leaves the sink nearly off,
 and the level takes 2.31 us to return within 10 mV (0.44 us at tt). An eighth source unit would
 help at a cost of 3.75 uA at tt.
+
 Bootstrapped switch gate-to-bulk and turn-on stress
 ---------------------------------------------------
 
