@@ -7,20 +7,19 @@ sunwake differential loop phase margin of both integrators
 
 
 * SUPPLY AND BIAS
+* EN is tied high, since an operating point has no enable edge. VREFN comes through its pin
+* impedance from the plate drive below.
 vdda vdda 0 {vdd}
-ibias1 vbp1 0 5u
-xbias1 vbp1 vbp1 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ibias2 vbp2 0 1.25u
-xbias2 vbp2 vbp2 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vocm1_src vocm1_s 0 0.4
-rocm1 vocm1_s vocm1 10
-cocm1 vocm1 0 100p
-vocm2_src vocm2_s 0 0.25
-rocm2 vocm2_s vocm2 10
-cocm2 vocm2 0 100p
-vy_src vy_s 0 0.2
-rvy vy_s vy 10
-cvy vy 0 100p
+xbias vdda vrefn vbp1 vbp2 vocm1 vocm2 vy vdda 0 sunwake_bias
+
+* BIAS UNIT REPLICAS
+* A unit device on each bias line, its drain held at the tail node of its amplifier, carries the
+* current of one tail unit. The operating point can also land on the bias cell's zero-current
+* state, and these currents tell the two apart.
+xunit1 unit1 vbp1 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+eunit1 unit1 0 xint1.xota.tail 0 1
+xunit2 unit2 vbp2 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+eunit2 unit2 0 xint2.xota.tail 0 1
 
 * PHASES HELD IN PH2
 * Both integrators integrate in PH2, so every PH2 switch is closed and every PH1 switch open.
@@ -91,6 +90,17 @@ op
 let v1cm = (v(v1p) + v(v1n)) / 2
 let v2cm = (v(v2p) + v(v2n)) / 2
 echo operating point v1 cm $&v1cm v2 cm $&v2cm
+
+* BIAS CHECK
+* A unit carries 3.6 to 6.7 uA on VBP1 and 0.8 to 1.8 uA on VBP2 over the corners.
+let int1_unit_ua = i(eunit1) * 1e6
+let int2_unit_ua = i(eunit2) * 1e6
+if int1_unit_ua < 2.5 | int1_unit_ua > 10 | int2_unit_ua < 0.5 | int2_unit_ua > 2.5
+  echo bias units $&int1_unit_ua and $&int2_unit_ua uA, the bias did not start, no figures printed
+  quit
+end
+echo int1_unit_ua = $&int1_unit_ua
+echo int2_unit_ua = $&int2_unit_ua
 
 * VOLTAGE INJECTION
 alter @v.xint1.vloopp[acmag] = 1
