@@ -8,7 +8,7 @@
 * switches and the second integrator's sampling switches open on PH1 and kick V1.
 
 * AMPLIFIER
-xota YN YP OUTP OUTN VOCM1 VBP1 PH1 PH1B PH2 PH2B RST RSTB VDDA VSSA sunwake_ota ; 80 uA tail from VBP1
+xota YN YP OUTP OUTN VOCM1 VBP1 PH1 PH1B PH2 PH2B RST RSTB VDDA VSSA sunwake_ota ; 120 uA tail from VBP1
 
 * CAPACITORS P SIDE
 xcinp00 TINP XP sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; C_in 1.5 pF

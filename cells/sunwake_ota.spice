@@ -17,20 +17,28 @@ xtail12 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.
 xtail13 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit
 xtail14 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit
 xtail15 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit
+xtail16 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit
+xtail17 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit
+xtail18 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit
+xtail19 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit
+xtail20 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit
+xtail21 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit
+xtail22 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit
+xtail23 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit
 
 * INPUT PAIR
 * The n-well rides on TAIL to keep the threshold low with the inputs at 0.2 V.
-xinp OUTN INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; weak inversion for gm
-xinn OUTP INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; weak inversion for gm
+xinp OUTN INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; moderate inversion, wide for gm
+xinn OUTP INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; moderate inversion, wide for gm
 
 * LOADS
-xloadp OUTP CMFB VSSA VSSA sky130_fd_pr__nfet_01v8 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; low vdsat, long for gain
-xloadn OUTN CMFB VSSA VSSA sky130_fd_pr__nfet_01v8 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; low vdsat, long for gain
+xloadp OUTP CMFB VSSA VSSA sky130_fd_pr__nfet_01v8 w=500 l=4 ad=145 as=145 pd=1000.58 ps=1000.58 ; low vdsat, saturated at 0.2 V at ff_hot
+xloadn OUTN CMFB VSSA VSSA sky130_fd_pr__nfet_01v8 w=500 l=4 ad=145 as=145 pd=1000.58 ps=1000.58 ; low vdsat, saturated at 0.2 V at ff_hot
 
 * LOAD GATE REPLICA
-* One bias unit into an eighth of a load gives the nominal CMFB node level.
+* One bias unit into a twelfth of a load gives the nominal CMFB node level.
 xrepsrc VBN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit
-xrepdio VBN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; an eighth of a load
+xrepdio VBN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=41.67 l=4 ad=12.084 as=12.084 pd=83.92 ps=83.92 ; a twelfth of a load
 xcvbn VBN VSSA sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; steadies VBN against refresh kicks
 
 * CMFB SENSE CAPACITORS
