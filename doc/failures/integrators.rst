@@ -113,3 +113,45 @@ Sizing the OTA for the bias cell's ss_cold current (20 tail units on a local dio
 sense capacitors outweigh the 25% more current. Since the ss_cold transfer error is set by
 settling, the next sizing step takes the sense capacitors back toward 1 pF and the pair toward
 100 um.
+
+Amplifier gain at ff_hot on the bias cell
+-----------------------------------------
+
+On the bias cell the first amplifier gave 32.9 dB at ff_hot with the output at 0.4 V
+differential, in the ``gain`` bench. The bias unit carries 6.7 uA there, so the 120/4 loads ran
+at about 52 uA each with a VDSAT of 0.14 V, and the load at 0.2 V had an output conductance of
+19 uS against 2.6 uS on the other side. In a scan of the cell at ff_hot, wider loads raised the
+gain (200/4 gave 35.1 dB, 300/4 gave 36.0 dB, 400/4 gave 36.8 dB at 16 units) and more tail
+current lowered it (300/4 with a 100 um pair gave 35.6 dB at 20 units and 34.7 dB at 24 units).
+The amplifier now has 24 tail units, a 120/1 pair and 500/4 loads with a 41.67/4 replica, and
+keeps the 1 pF sense capacitors. It gives 38.5, 40.3 and 36.2 dB at tt, ss_cold and ff_hot.
+
+Unity-gain frequency at ss_cold
+-------------------------------
+
+The same scan in the ``pm`` bench on the bias cell showed that wider loads alone slow the loop
+(300/4 at 16 units took the first loop from 9.2 to 8.9 MHz at ss_cold), while the extra tail
+units bring it back (24 units with 500/4 loads give 11.1 MHz). Halving the sense capacitors to
+0.5 pF would add another 1.1 MHz, but it weakens the common-mode loop against gates that are now
+four times larger, so they stay at 1 pF. The second integrator uses the same cell and gets
+30 uA at tt in place of 20 uA, and the macro draws about 90 uW more at tt.
+
+VOCM1 pulled down in reset on the bias cell
+-------------------------------------------
+
+With the transfer deck on the macro's bias, phases and reset drivers, VOCM1 sat at 0.047 V at tt
+and 0.003 V at ss_cold from the bias start until the clocks started. While RST is high and no
+phase has run, the amplifier inputs float (0.82 V and 0.61 V at tt), the input pair is nearly
+off, the loads pull both outputs down, and the reset switches hand that pull to VOCM1, whose
+buffer sources at most 2.5 uA. After CLK_EN, VOCM1 recovered to 0.25 V at tt and 0.11 V at
+ss_cold by the release of RST and was still at 0.40 and 0.62 V at the end of the run, moved by
+the steps themselves. The transfer error then read 1.77% at tt and 11.5% at ss_cold with the
+former amplifier, the early steps being the worst. The amplifier cannot mend this. The reset
+state of the amplifier inputs and the source strength of the VOCM1 buffer are open.
+
+To separate the amplifier from VOCM1, scratch copies of the transfer run fed the first
+integrator's VOCM1 pin from a 0.4 V source through 10 ohm, all else on the macro's own blocks.
+They read 0.176% at tt and 0.150% at ss_cold with the resized amplifier, and 0.133% at tt with
+the former one. A stiff VY as well left the tt figure at 0.176%. The largest errors are on the
+full-scale steps (s = 2), so the larger pair and load capacitances cost more settling at tt than
+the extra gain and current return. The sizing is therefore not closed for the transfer row.
