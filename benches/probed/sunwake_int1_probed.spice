@@ -9,7 +9,7 @@
 * switches and the second integrator's sampling switches open on PH1 and kick V1.
 
 * AMPLIFIER
-xota YNA YPA OUTP OUTN VOCM1 VBP1 PH1 PH1B PH2 PH2B RST RSTB VDDA VSSA sunwake_ota ; 80 uA tail from VBP1
+xota YNA YPA OUTP OUTN VOCM1 VBP1 PH1 PH1B PH2 PH2B RST RSTB VDDA VSSA sunwake_ota ; 120 uA tail from VBP1
 vloopn YNA YN 0
 vloopp YPA YP 0
 
