@@ -46,24 +46,24 @@ xcsp OUTP CMFB sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, fast CM against the 
 xcsn OUTN CMFB sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, fast CM against the load gates
 
 * CMFB REFRESH CAPACITORS
-xcrp RPO RPI sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pF, small CM kick per refresh
-xcrn RNO RNI sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pF, small CM kick per refresh
+xcrp RPO RPI sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; 0.25 pF, corrects a quarter of the CM error a cycle
+xcrn RNO RNI sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; 0.25 pF, corrects a quarter of the CM error a cycle
 
 * REFRESH IN CK1
-xrpo1 RPO CK1 VOCM VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small, only 0.1 pF to move
-xrno1 RNO CK1 VOCM VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small, only 0.1 pF to move
+xrpo1 RPO CK1 VOCM VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small, only 0.25 pF to move
+xrno1 RNO CK1 VOCM VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small, only 0.25 pF to move
 * The load gate sits near 0.6 V, so these are transmission gates.
-xrpi1n RPI CK1 VBN VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small, only 0.1 pF to move
+xrpi1n RPI CK1 VBN VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small, only 0.25 pF to move
 xrpi1p RPI CK1B VBN VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twice the n side for balance
-xrni1n RNI CK1 VBN VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small, only 0.1 pF to move
+xrni1n RNI CK1 VBN VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small, only 0.25 pF to move
 xrni1p RNI CK1B VBN VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twice the n side for balance
 
 * TRANSFER IN CK2
-xrpo2 RPO CK2 OUTP VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small, only 0.1 pF to move
-xrno2 RNO CK2 OUTN VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small, only 0.1 pF to move
-xrpi2n RPI CK2 CMFB VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small, only 0.1 pF to move
+xrpo2 RPO CK2 OUTP VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small, only 0.25 pF to move
+xrno2 RNO CK2 OUTN VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small, only 0.25 pF to move
+xrpi2n RPI CK2 CMFB VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small, only 0.25 pF to move
 xrpi2p RPI CK2B CMFB VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twice the n side for balance
-xrni2n RNI CK2 CMFB VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small, only 0.1 pF to move
+xrni2n RNI CK2 CMFB VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small, only 0.25 pF to move
 xrni2p RNI CK2B CMFB VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twice the n side for balance
 
 * PRECHARGE IN RESET
