@@ -155,3 +155,31 @@ They read 0.176% at tt and 0.150% at ss_cold with the resized amplifier, and 0.1
 the former one. A stiff VY as well left the tt figure at 0.176%. The largest errors are on the
 full-scale steps (s = 2), so the larger pair and load capacitances cost more settling at tt than
 the extra gain and current return. The sizing is therefore not closed for the transfer row.
+
+Reset state of the first integrator
+-----------------------------------
+
+The note above is the R2 fault of the design review. The first integrator now ties each amplifier
+input (Y) to VY and each X node to VOCM1 while RST is high, through minimum switches, so the pair
+keeps its share of the tail and the reset switches of the outputs carry only the mismatch of tail
+and loads. In the whole macro at tt (``system``, landed amplifier, former buffers) that current
+was 0.8 to 1.0 uA a side during the bias wait, V1's common mode sat at VOCM1 from 6.8 us, and the
+``cmfb`` count at tt fell from 29 cycles to 0. During the eight clocked reset cycles VOCM1 still
+rose 26 mV above its unloaded level under the former buffers, and the refresh path took 15
+cycles to carry V1's common mode back, so the settling time of V1's common mode read 0.4 us after
+VALID. The new reference buffers and refresh capacitors of 0.25 pF in place of 0.1 pF remove
+both parts.
+
+Transfer error on the macro's phases
+------------------------------------
+
+With the reset fixed and the reference buffers replaced, ``transfer`` on the macro's bias,
+phases and reset drivers reads 0.177%, 0.147% and 0.216% at tt, ss_cold and ff_hot with the
+resized amplifier, and 0.133%, 0.206% and 0.231% with the former one. The error grows with the
+step size (about 0.08% of a unit step for each unit of s at tt), so it acts as a gain error. The
+former deck with ideal bias and ideal phases reads 0.102% at tt with the resized amplifier against
+0.074% with the former one. About 0.075% of the tt figure therefore comes with the phase
+generator's edges, whose early phases lead by 1.5 to 2 ns instead of the 3 ns the former deck
+assumed, and about 0.03% with the larger amplifier. Neither part is resolved, and the row stays
+in ``signoff/pending``. These are the first two recorded attempts at the row on the real bias
+(16 tail units with 80/1 and 120/4, then 24 units with 120/1 and 500/4).
