@@ -53,7 +53,7 @@ meas tran vdd_level avg v(vdda) from=18u to=19.9u
 
 * AWAKE BEFORE PD
 * The macro must be converting when PD rises: VALID high and VDDA at its conversion level. The
-* floor is half of the 169.5 uA that system draws from VDDA at ff_hot, the corner of this row.
+* floor is half of the 274.0 uA that system draws from VDDA at ff_hot, the corner of this row.
 meas tran valid_before_pd min v(valid) from=18u to=19.9u
 meas tran valid_asleep max v(valid) from=21u to=40u
 let idda = -vdda#branch
@@ -73,7 +73,7 @@ else
   if valid_asleep > vdd_level / 2
     echo VALID did not fall after PD, no sleep current printed
   else
-    if idda_awake_ua < 84.75
+    if idda_awake_ua < 137
       echo VDDA was below its conversion level before PD, no sleep current printed
     else
       echo idd_ua = $&idd_ua
