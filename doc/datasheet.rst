@@ -3,8 +3,8 @@ sunwakemodulator datasheet
 
 The macro is a fully differential second-order switched-capacitor delta-sigma modulator with a
 one-bit output, clocked at 2.56 MHz for a 10 kHz band (OSR 128). The first integrator is a
-predictive Nagaraj integrator, so its single-stage OTA of about 37 dB gain at tt transfers charge with
-an error below 0.1%. The second integrator is a forward-Euler stage on the same OTA cell. A
+predictive Nagaraj integrator around a single-stage OTA of about 38 dB gain at tt, which cancels
+most of the amplifier's gain error. The second integrator is a forward-Euler stage on the same OTA cell. A
 StrongARM comparator with an SR latch drives a one-bit DAC that switches the sampling capacitors
 themselves between the two references, so the modulator gain depends on no capacitor ratio.
 The decimation filter is not part of the macro.
@@ -97,51 +97,65 @@ CORNER`` on 2026-12-23. The README holds the same runs with every row of the spe
      - Limit
    * - Bitstream mean error
      - DC input at +0.5 FS, 256 bits after VALID
-     - 0%
-     - 0%
-     - 0%
+     - 0.78%
+     - 0.78%
+     - 0.78%
      - 2%
    * - Wake-up time
      - PD falling to VALID rising with the loop converting, bias from a zero state
+     - 11.5 us
      - open
-     - open
-     - open
+     - 11.5 us
      - 20 us
    * - Active power
      - supplies and references, converting
+     - 386 uW
      - 247 uW
-     - 159 uW
-     - 366 uW
+     - 574 uW
      - 400 uW at tt
    * - Sleep current
-     - PD high, supplies only
+     - PD high, supplies only, entered from conversion
      -
      -
-     - 0.85 uA
+     - 0.65 uA
      - 2 uA at ff_hot
    * - Charge-transfer error, first integrator
-     - schematic (the limit applies to the extracted layout)
-     - 0.080%
-     - 0.076%
-     - 0.074%
+     - schematic on the macro's bias and phases (the limit applies to the extracted layout)
+     - 0.177%
+     - 0.147%
+     - 0.216%
      - 0.15%
    * - Phase margin, first and second OTA
      - integrating phase
-     - 91.7, 89.0 deg
-     - 92.3, 89.5 deg
-     - 91.6, 88.9 deg
+     - 92.3, 89.3 deg
+     - 92.7, 89.9 deg
+     - 92.4, 89.3 deg
      - 55 deg
+   * - Phase margin, reference buffers
+     - worst of three, with decoupling and switched plate load
+     - 64.9 deg
+     - 63.1 deg
+     - 65.6 deg
+     - 55 deg
+   * - Common-mode settling
+     - cycles after RST release with a 20 mV VREFN step
+     - 4
+     - 21
+     - 4
+     - 8
    * - Bias start-up
      - to 2% of the final current
-     - 0.93 us
-     - 1.72 us
-     - 0.53 us
+     - 1.14 us
+     - 2.04 us
+     - 0.71 us
      - 5 us
 
-VALID rises 11.5 us after PD falls at every corner, but the first integrator's common mode reaches
-VOCM1 only about 8 to 12 us later, so the wake-up time with correct bits is not yet met and no
-figure is given. The active-power figures above count the current sunk into VREFN as negative
-power. The system bench now counts each reference by the magnitude of its power.
+Every figure is from the transistor schematic, printed by ``signoff sim`` on 2026-12-23 (the run
+folders are named in the README's results table). VALID rises 11.5 us after PD falls at every
+corner. At tt and ff_hot both integrators' common modes and VOCM1, VOCM2 and VY are within 10 mV of
+their levels by then. At ss_cold the second integrator's common mode jumps about 0.3 V when RST
+falls and settles 7.4 us after VALID, so no wake-up time is given there. The charge-transfer error
+misses its limit at tt and ff_hot and is being worked on.
 
 The peak SNDR of the specification (80 dB at the worst corner) comes from the behavioural model,
 which is not built yet, so no SNDR is given here.

@@ -128,12 +128,9 @@ Review of the first transistor landing
 --------------------------------------
 
 A second review reran the block benches on the macro's own bias and read the
-whole-macro waveforms at tt and ss_cold. Its findings are R1 to R13. The fixes
-for R1, R2 and R7 to R11 were worked out on the blocks but not yet verified in
-the whole macro, so they have not landed and each stands in
-``signoff/pending``. Their figures come from ``signoff sim`` runs of the
-block benches on the schematic, made on 2026-12-23 with the changed cells,
-and are given for reference only.
+whole-macro waveforms at tt and ss_cold. Its findings are R1 to R13. Their
+figures below come from ``signoff sim`` runs of this landing's cells on
+2026-12-23; the README's results table names each run.
 
 .. list-table::
    :header-rows: 1
@@ -146,34 +143,34 @@ and are given for reference only.
      - Covered by
    * - R1
      - The block benches fed the OTAs from ideal 5 uA and 1.25 uA sources and
-       VOCM1, VOCM2 and VY from ideal sources. On the bias cell's own
-       currents (3.57 and 0.80 uA a unit at ss_cold) ``transfer`` reads
-       0.224% at ss_cold and 0.106% at ff_hot.
+       VOCM1, VOCM2 and VY from ideal sources. On the bias cell's own currents
+       (3.57 and 0.80 uA a unit at ss_cold) transfer read 0.224% at ss_cold and
+       0.106% at ff_hot.
      - serious
-     - A support include holds the macro's bias cell enabled by a real
-       edge, the reference pins through 10 ohm, the phase generator and the
-       reset drivers of the top level. ``cmfb`` and the comparator deck run
-       on it.
-       The re-centred OTA (a tail with its own diode, a wider pair and wider
-       loads) gives 38.8, 40.8 and 36.1 dB at tt, ss_cold and ff_hot in its
-       gain bench, but ``transfer`` and ``pm`` on the real bias, phases,
-       switches and DAC were not finished, so the OTA change has not landed.
-     - Open. ``transfer`` and ``pm`` still run on the ideal bias and are
-       listed in ``signoff/pending`` (``r1_block_benches``).
+     - transfer, pm, gain, cmfb, stress and the comparator deck run on the
+       macro's bias cell (enabled by a real edge), its reference pins and its
+       phase generator. The first OTA has 24 tail units, a 120/1 pair and 500/4
+       loads. transfer then reads 0.177%, 0.147% and 0.216% at tt, ss_cold and
+       ff_hot, a gain error that grows with the step and that the phase
+       generator's edges and the larger amplifier add (doc/failures).
+     - Partly open. transfer at every corner; the row is in signoff/pending for
+       tt and ff_hot, and the int2 deck still takes ideal sources
+       (r1_int2_bench).
    * - R2
      - With the phases stopped during the bias wait the OTA inputs float and
        the reset switches tie the OTA outputs to VOCM1, whose buffer sources
-       2.5 uA. VOCM1 falls to 1 mV and V1's common mode reaches its level 8
-       to 12 us after VALID.
+       2.5 uA. VOCM1 falls to 1 mV and V1's common mode reaches its level 8 to
+       12 us after VALID.
      - serious
-     - A redesign of the reference buffers that sources and sinks is drawn up (single-
-       stage symmetrical OTA, three times the tail current either way). The
-       integrators' reset state, which must keep every OTA input defined and
-       no buffer carrying an OTA's common-mode current, is not changed yet,
-       and with it no buffer can hold VOCM1.
-     - ``system`` prints the settling time of both common modes, VOCM1, VOCM2
-       and VY, and ``cmfb`` counts the cycles after RST release. Open
-       (``r2_reset_state``).
+     - In reset the first integrator ties each amplifier input to VY and each X
+       node to VOCM1. The reference buffers source and sink. At tt the reset
+       switches then carry 0.8 to 1.0 uA a side, and every level is within 10
+       mV from 7.6 us after PD release. At ss_cold the resized OTA's load-gate
+       precharge misses its balance point: the first OTA holds VOCM1 low
+       through the bias wait and the second integrator's common mode jumps 0.3
+       V at RST release (R11).
+     - system at every corner prints each settling time; met at tt and ff_hot,
+       open at ss_cold (wake in signoff/pending).
    * - R3
      - ``wake_us`` was the sequencer's count and read 11.50 us at every
        corner whatever the loop did.
@@ -189,28 +186,28 @@ and are given for reference only.
        a stuck comparator and a loop of the wrong sign all fail the test; the
        ideal loop passes). ``system`` at every corner.
    * - R4
-     - ``cm_settle`` could not fail: with the CMFB transfer switches held
-       open it printed 0 cycles, because RST precharged everything and the
-       bench started without a common-mode error.
+     - cm_settle could not fail: with the CMFB transfer switches held open it
+       printed 0 cycles, because RST precharged everything and the bench
+       started without a common-mode error.
      - serious
-     - ``cmfb`` runs the wake-up as the sequencer drives it on the macro's
-       bias, phases, switches, DAC and comparator, and counts 100 cycles from
-       RST release. The common-mode error it must correct is the one the
-       reset state and the first refresh cycles leave. Each cycle is sampled
-       10 ns before the rising CLK edge and judged against VOCM from a
-       second, unloaded bias cell, so a level stuck off VOCM counts as all
-       100 cycles.
-     - ``tests/test_post.py``. On the present integrators ``cmfb`` misses
-       its limit (R2), so ``cm_settle`` is listed in ``signoff/pending``.
-       The dead-CMFB planted fault waits for the integrators' fix.
+     - cmfb runs the sequencer's wake-up on the macro's blocks and counts 100
+       cycles from RST release against an unloaded bias cell. VREFN sits 20 mV
+       low through the reset and steps to its value at RST release, so VOCM1
+       and VOCM2 move and only the refresh path can follow. The refresh
+       capacitors are 0.25 pF in place of 0.1 pF. It reads 4, 21 and 4 cycles
+       at tt, ss_cold and ff_hot.
+     - tests/test_post.py. The dead-CMFB patch (tests/faults/cmfb_dead.patch)
+       reads 100 cycles at tt, run by hand; it joins the configuration once
+       ss_cold passes (fault_cmfb_dead).
    * - R5
-     - ``sleep`` passed a macro that never woke, since VALID is the
-       sequencer's count.
+     - sleep passed a macro that never woke, since VALID is the sequencer's
+       count.
      - serious
-     - Not changed yet. The bench must also hold the VDDA current before PD
-       to at least half of the system bench's at ff_hot, and that figure is
-       not yet taken from a run of the present design.
-     - Open (``r5_sleep_awake``).
+     - sleep prints idd_ua only if VALID was high before PD and low after it
+       and the VDDA current before PD was at least half of what system draws at
+       ff_hot (274 uA); it prints that current as idda_awake_ua. With PD never
+       released it printed no figure.
+     - sleep at ff_hot: 0.65 uA after 273 uA of VDDA in conversion.
    * - R6
      - The zero-volt loop probes in ``sunwake_int1`` and ``sunwake_int2`` are
        ideal elements in product cells and break LVS.
@@ -223,59 +220,58 @@ and are given for reference only.
        output; a known transform; a missing instance or pin fails). ``pm`` at
        every corner.
    * - R7
-     - At ff_hot on the real bias the OTA gives 32.9 dB at +-0.4 V
-       differential output, below the 35 dB floor, and at ss_cold the tail
-       has VDS 0.215 V against a Vdsat of 0.138 V.
+     - At ff_hot on the real bias the OTA gave 32.9 dB at +-0.4 V differential
+       output, below the 35 dB floor, and at ss_cold the tail had VDS 0.215 V
+       against a Vdsat of 0.138 V.
      - serious
-     - A gain bench prints the OTA's DC gain at both ends of the swing on the
-       bias cell's current. The re-centred OTA reads 38.8, 40.8 and 36.1 dB
-       at tt, ss_cold and ff_hot, but it has not landed (R1).
-     - Open (``r7_ota_gain``).
+     - The gain bench prints the first OTA's DC gain at both ends of the swing
+       on the bias cell, with its own row ota_gain. The resized OTA reads 38.5,
+       40.3 and 36.2 dB at tt, ss_cold and ff_hot.
+     - gain at every corner. With loads of 1 um or 0.15 um length the bench
+       printed no figure, so the row fails as not measured; a printed value
+       below 35 dB was not shown.
    * - R8
-     - At ff_hot the bootstrapped switch sees 2.25 V gate to output from 100
-       ohm and 1.96 V from 1 kOhm, and at turn-off xbotdis fights xfollow and
-       pulls the input pin down by 0.3 V.
+     - At ff_hot the bootstrapped switch saw 2.25 V gate to output from 100 ohm
+       and 1.96 V from 1 kOhm, and 3.24 V gate to bulk.
      - serious
-     - A stress bench prints the worst VGS, VGD and VDS of every switch
-       device at ff_hot with the input at both ends from 1 kOhm. A weaker,
-       longer follower and bottom-plate discharge bring the pin dip to about
-       80 mV in a reduced bench, but the worst voltage is still 2.023 V
-       (2.027 V before). The phase lines of the kit buffers overshoot the
-       rails by about 15 mV, and the off gate dips 43 mV below VSSA when the
-       DAC steps the plate.
-     - Open (``r8_switch_stress``). The stress bench and its row land with
-       the fix.
+     - The switch, its follower and its start device sit in an isolated p-well
+       on the boot capacitor's bottom plate, the boot capacitor is 0.2 pF, and
+       the phase inputs are slowed by poly resistors. The stress bench prints
+       the worst voltage across any device with the input at 0.4 V and 1.4 V
+       from 1 kOhm: 3.263 V on the former switch and 2.011 V now, against 1.98
+       V.
+     - stress at ff_hot and tests/test_switch_stress.py. Open (switch_stress in
+       signoff/pending).
    * - R9
-     - The DAC's plate order rests on one NAND delay (0.19 ns and 0.30 ns at
+     - The DAC's plate order rested on one NAND delay (0.19 ns and 0.30 ns at
        ff_hot).
      - serious
-     - Each enable waits for a copy of its phase delayed by an inverter and a
-       0.4 pF MIM, so a plate switch closes after the integrator switch on
-       the other plate of its capacitor and opens one gate after its phase
-       falls. Worked out by hand from the DAC deck's waveforms: 1.52 ns at ff_hot and
-       3.86 ns at ss_cold. The deck printed no figure in those runs, and the
-       change has not landed.
-     - Open (``r9_dac_order``).
+     - Each enable is a three-input gate of the phase, a delayed copy of it and
+       the data, so a plate switch closes after the integrator switch of its
+       capacitor and opens as soon as the phase falls. The dac bench prints the
+       margin as order_ns: 2.61, 4.55 and 1.76 ns at tt, ss_cold and ff_hot,
+       against 0.102 ns for the former DAC at ff_hot.
+     - dac at every corner (row dac_order); system's DAC margins.
    * - R10
-     - The reference buffers have 0.5 to 1.1 MHz of closed-loop bandwidth and
-       about 45 degrees of phase margin under their switched load. VOCM1
-       moves by 20 mV every cycle at ss_cold.
+     - The reference buffers had 0.5 to 1.1 MHz of closed-loop bandwidth and
+       about 45 degrees of phase margin under their switched load. VOCM1 moved
+       by 20 mV every cycle at ss_cold.
      - serious
-     - A single-stage symmetrical buffer, whose load capacitance sets the
-       dominant pole, gives 83.0, 82.6 and 83.0 degrees at tt, ss_cold and
-       ff_hot (worst of the three buffers, switched load open and closed).
-       Recovery within a phase reads 10.45 mV at ss_cold against 10 mV, in
-       the cycles after RST release (R2). It has not landed.
-     - ``pm_buffers`` is listed in ``signoff/pending`` until the buffer loop
-       joins ``pm``.
+     - Two-stage buffers with a degenerated input pair, a 0.65 pF Miller
+       capacitor and seven source units, which start from below after power-
+       down. pm prints the worst margin of the three with their decoupling and
+       switched plate loads: 64.9, 63.1 and 65.6 degrees (41.9, 39.1 and 41.4
+       for the former buffer). The crossover stays below the clock (0.63 to
+       1.07 MHz).
+     - pm at every corner (pm_buffers).
    * - R11
-     - The DAC's reference switches sit on VDDD, and the CMFB sense
-       capacitors (1 pF) face about 8 pF of load gates.
+     - The DAC's reference switches sat on VDDD, and the CMFB sense capacitors
+       (1 pF) faced about 8 pF of load gates.
      - minor
-     - The DAC moves to VDDA and VSSA with its gate drivers, and the sense
-       capacitors go to 2 pF against the wider loads. Neither has landed (R1,
-       R9).
-     - Open (``r11_supply_and_sense``).
+     - The DAC runs on VDDA and VSSA at the top level. The resized OTA's loads
+       bring the load gates to about 32 pF against 1 pF of sense capacitors,
+       which is what lets the second integrator's common mode jump at ss_cold.
+     - The supply move is done. The sense ratio is open (r11_cmfb_sense).
    * - R12
      - The power-window test used constant currents, the decks' own
        measurements had no known-answer test, current sunk into VREFN counted

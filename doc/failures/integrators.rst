@@ -167,8 +167,12 @@ was 0.8 to 1.0 uA a side during the bias wait, V1's common mode sat at VOCM1 fro
 ``cmfb`` count at tt fell from 29 cycles to 0. During the eight clocked reset cycles VOCM1 still
 rose 26 mV above its unloaded level under the former buffers, and the refresh path took 15
 cycles to carry V1's common mode back, so the settling time of V1's common mode read 0.4 us after
-VALID. The new reference buffers and refresh capacitors of 0.25 pF in place of 0.1 pF remove
-both parts.
+VALID. With the new reference buffers and refresh capacitors of 0.25 pF in place of 0.1 pF,
+every level at tt is within 10 mV from 7.6 us after PD release, and ``cmfb`` reads 4 cycles
+after a 20 mV VREFN step at RST release. At ss_cold the resized amplifier's load-gate precharge
+misses its balance point. The first amplifier then holds VOCM1 near 0.12 to 0.39 V through the
+bias wait, and the second integrator's common mode jumps 0.3 V when RST falls and takes 21 cycles
+to return, because its 1 pF sense capacitors face about 32 pF of load gates. This stays open.
 
 Transfer error on the macro's phases
 ------------------------------------

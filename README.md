@@ -4,8 +4,7 @@ sunwakemodulator is a second-order switched-capacitor delta-sigma modulator hard
 audio and sensor ADC front end of a microcontroller. It is fully differential, clocked at 2.56 MHz for
 a 10 kHz band (OSR 128), runs from 1.62 to 1.98 V over -40 to 85 C and sleeps on leakage alone. Its
 first integrator is a predictive Nagaraj integrator (predictive correlated double sampling) around a
-plain single-stage OTA, so an amplifier of about 37 dB transfers charge as accurately as a high-gain
-one. The decimation filter belongs to the chip that integrates the macro.
+plain single-stage OTA, which cancels most of the gain error of an amplifier of about 38 dB. The decimation filter belongs to the chip that integrates the macro.
 
 ```
 VINP/VINN --[bootstrapped switches]--+--> INT1 (predictive Nagaraj) --V1--> INT2 (forward Euler) --V2--> COMP --D--> DOUT
@@ -18,25 +17,32 @@ CLK --> phases (phi1e phi1 phi2e phi2, CMP)      PD --> sequencer (d_cosim or ga
 
 ## Results
 
-The rows are the specification's. Each figure was printed by
-`signoff sim signoff/sunwake.toml BENCH --corner CORNER --samples 0` on 2026-12-23, on the cells as
-committed with this table (the mismatch row by `--samples 4`). tt is 1.8 V and 27 C, ss_cold is
-ss, 1.62 V and -40 C, ff_hot is ff, 1.98 V and 85 C. Every figure comes from the transistor
-schematic, with junction areas and estimated wire loads, since nothing is drawn yet.
+The rows are the specification's, plus the project's own rows `ota_gain`, `switch_stress` and
+`dac_order`. Each figure was printed on 2026-12-23 by
+`signoff sim signoff/sunwake.toml BENCH --corner CORNER --samples 0 --out /tmp/lead/RUN`, with the
+run folder named in the last column, on the cells of this landing. The `transfer` runs (trB) were
+made just before the CMFB refresh capacitors went from 0.1 to 0.25 pF, and the `bias`, `gain`,
+`dac` and `stress` figures come from the helpers' runs of the same cells in their worktrees; the
+CI run of this landing prints every row again. tt is 1.8 V and 27 C, ss_cold is ss, 1.62 V and
+-40 C, ff_hot is ff, 1.98 V and 85 C. Every figure comes from the transistor schematic, with
+junction areas and estimated wire loads, since nothing is drawn yet.
 
-| row | figure (bench) | limit | tt | ss_cold | ff_hot | status |
+| row | figure (bench) | limit | tt | ss_cold | ff_hot | status (run) |
 |---|---|---|---|---|---|---|
-| conversion_tt, conversion | mean error of 256 bits at +0.5 FS, % (`system`) | 2 | 0 | 0 | 0 | met |
-| conversion_mismatch | the same, 4 mismatch samples at tt, % (`system`) | 2 | 0 to 0 | | | met |
-| wake | PD release to VALID with the loop converting, us (`system`) | 20 | | | | open: the first integrator's common mode settles after VALID (the sequencer's VALID comes at 11.50 us) |
-| active_power | supplies and references during conversion, uW (`system`) | 400 (tt) | 247.2 | 159.0 | 366.2 | met (these runs counted current into VREFN as negative power; the bench now counts each reference by its magnitude) |
-| transfer | first-integrator charge-transfer error, % (`transfer`) | 0.15 | 0.080 | 0.076 | 0.074 | met on the schematic only; the row asks for the extracted layout, which is not drawn |
-| sleep | supply current after PD, uA (`sleep`) | 2 (ff_hot) | | | 0.85 | met |
-| pm_int1 | phase margin, first OTA, degrees (`pm`) | 55 | 91.7 | 92.3 | 91.6 | met |
-| pm_int2 | phase margin, second OTA, degrees (`pm`) | 55 | 89.0 | 89.5 | 88.9 | met |
-| cm_settle | CM settling of both OTAs after RST release, cycles (`cmfb`) | 8 | | | | open: the same reset-state fault keeps the first integrator's common mode off VOCM1 for tens of cycles |
-| pm_buffers | phase margin of the reference buffers, degrees (`pm`) | 55 | | | | open: the buffer loop is not in `pm` yet |
-| bias_start | bias start to 2% of final current, us (`bias`) | 5 | 0.93 | 1.72 | 0.53 | met |
+| conversion_tt, conversion | mean error of 256 bits at +0.5 FS, % (`system`) | 2 | 0.78 | 0.78 | 0.78 | met (sysC) |
+| conversion_mismatch | the same, 4 mismatch samples at tt, % (`system`) | 2 | | | | not run on these cells outside CI |
+| wake | PD release to VALID with the loop converting, us (`system`) | 20 | 11.50 | | 11.50 | open at ss_cold: the second integrator's common mode settles 7.4 us after VALID (sysC) |
+| active_power | supplies and references during conversion, uW (`system`) | 400 (tt) | 385.7 | 246.5 | 574.1 | met at tt, 3.6% margin (sysC) |
+| transfer | first-integrator charge-transfer error, % (`transfer`) | 0.15 | 0.177 | 0.147 | 0.216 | open at tt and ff_hot, and only on the schematic (trB) |
+| sleep | supply current after PD, uA (`sleep`) | 2 (ff_hot) | | | 0.65 | met, after 273 uA of VDDA in conversion (slC) |
+| pm_int1 | phase margin, first OTA, degrees (`pm`) | 55 | 92.3 | 92.7 | 92.4 | met (pmC) |
+| pm_int2 | phase margin, second OTA, degrees (`pm`) | 55 | 89.3 | 89.9 | 89.3 | met (pmC) |
+| pm_buffers | phase margin of the reference buffers, worst of three, degrees (`pm`) | 55 | 64.9 | 63.1 | 65.6 | met (pmC) |
+| cm_settle | CM settling of both OTAs after a 20 mV VREFN step at RST release, cycles (`cmfb`) | 8 | 4 | 21 | 4 | open at ss_cold (cmC) |
+| bias_start | bias start to 2% of final current, us (`bias`) | 5 | 1.14 | 2.04 | 0.71 | met |
+| ota_gain | first OTA DC gain at +-0.4 V differential output, dB (`gain`) | 35 | 38.5 | 40.3 | 36.2 | met |
+| switch_stress | worst voltage across a sampling-switch device, V (`stress`) | 1.98 (ff_hot) | | | 2.011 | open (stC) |
+| dac_order | integrator switch to DAC plate switch closing, ns (`dac`) | 0.5 | 2.61 | 4.55 | 1.76 | met |
 | seq_bench | sequencer bench failures (`seq_bench`, Icarus) | 0 | 0 | | | met |
 | seq_reset | unknown outputs in reset (`seq_reset`, Icarus) | 0 | 0 | | | met |
 | agreement | model against transistors, % | 1.5 | | | | open: the model is not built |
@@ -44,21 +50,20 @@ schematic, with junction areas and estimated wire loads, since nothing is drawn 
 | seq_route, seq_setup, seq_hold, seq_derate | sequencer through the stock flow | | | | | open: the flow script is not written |
 
 Beside the rows, `system` prints the DAC timing margins. D moves 3.6 ns after PH2 falls and has
-settled 2.4 ns before PH1 rises at tt (8.0 ns and 5.3 ns at ss_cold, 2.6 ns and 1.8 ns at
-ff_hot). The second-integrator coefficients from `int2` are 2.1% (c2) and 2.5% (a2) below
-their capacitor ratios at tt, from the finite gain of the second OTA.
+settled 2.4 ns before PH1 rises at tt (8.0 ns and 5.2 ns at ss_cold, 2.6 ns and 1.8 ns at
+ff_hot). It also prints the settling time of each common mode and reference level against the
+bias cell's unloaded levels: at tt both integrators' common modes and VOCM1, VOCM2 and VY are
+within 10 mV from 7.6 us after PD release, before VALID at 11.5 us.
 
-What is still open is listed in `signoff/pending`, including the findings of the second design review (R1 to R13 in `doc/design_review.rst`) that are not fixed yet. The first-integrator layout, the
-behavioural model, the sequencer flow and the four planted faults are not built yet.
+What is still open is listed in `signoff/pending`, including the findings of the second design
+review (R1 to R13 in `doc/design_review.rst`) that are not fixed yet. The first-integrator layout,
+the behavioural model, the sequencer flow and three of the four planted faults are not built yet.
 
 ## Run time
 
-The whole-macro transient (`system`, wake-up and 256 bits) is the longest run. In the CI run of
-this landing, on a machine of 8 cores with the seven `system` runs sharing it, it progressed at
-about 2.2 to 2.5 us of simulated time a minute (ss_cold had reached 38.9 us of 121.8 us after 17.5
-minutes), about 55 minutes for the whole run. The last landing had timed 1233 s at tt and 1316 s
-at ss_cold, and that rate was not reproduced here; the cause is not found. The bench allows 80
-minutes, less than twice the projected run, to stay inside CI's time. A 20-cycle slice of
+The whole-macro transient (`system`, wake-up and 256 bits) is the longest run. With a 20 ns print
+step it took 1650 s at tt, 1803 s at ss_cold and 1593 s at ff_hot (sysC, three runs at a time on
+8 cores with other benches beside them). The bench allows 80 minutes. A 20-cycle slice of
 conversion is timed by `make slice CORNER=tt`.
 
 ## Commands
