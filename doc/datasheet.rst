@@ -121,9 +121,9 @@ CORNER`` on 2026-12-23. The README holds the same runs with every row of the spe
      - 2 uA at ff_hot
    * - Charge-transfer error, first integrator
      - schematic on the macro's bias and phases (the limit applies to the extracted layout)
-     - 0.177%
-     - 0.147%
-     - 0.216%
+     - 0.181%
+     - 0.161%
+     - 0.228%
      - 0.15%
    * - Phase margin, first and second OTA
      - integrating phase
@@ -150,12 +150,12 @@ CORNER`` on 2026-12-23. The README holds the same runs with every row of the spe
      - 0.71 us
      - 5 us
 
-Every figure is from the transistor schematic, printed by ``signoff sim`` on 2026-12-23 (the run
-folders are named in the README's results table). VALID rises 11.5 us after PD falls at every
+Every figure is from the transistor schematic, printed by the CI run of 2026-12-23 named in the
+README's results table. VALID rises 11.5 us after PD falls at every
 corner. At tt and ff_hot both integrators' common modes and VOCM1, VOCM2 and VY are within 10 mV of
 their levels by then. At ss_cold the second integrator's common mode jumps about 0.3 V when RST
 falls and settles 7.4 us after VALID, so no wake-up time is given there. The charge-transfer error
-misses its limit at tt and ff_hot and is being worked on.
+misses its limit at every corner and is being worked on.
 
 The peak SNDR of the specification (80 dB at the worst corner) comes from the behavioural model,
 which is not built yet, so no SNDR is given here.

@@ -150,11 +150,11 @@ figures below come from ``signoff sim`` runs of this landing's cells on
      - transfer, pm, gain, cmfb, stress and the comparator deck run on the
        macro's bias cell (enabled by a real edge), its reference pins and its
        phase generator. The first OTA has 24 tail units, a 120/1 pair and 500/4
-       loads. transfer then reads 0.177%, 0.147% and 0.216% at tt, ss_cold and
-       ff_hot, a gain error that grows with the step and that the phase
+       loads. transfer then reads 0.181%, 0.161% and 0.228% at tt, ss_cold and
+       ff_hot in CI, a gain error that grows with the step and that the phase
        generator's edges and the larger amplifier add (doc/failures).
-     - Partly open. transfer at every corner; the row is in signoff/pending for
-       tt and ff_hot, and the int2 deck still takes ideal sources
+     - Partly open. transfer at every corner; the row is in signoff/pending,
+       and the int2 deck still takes ideal sources
        (r1_int2_bench).
    * - R2
      - With the phases stopped during the bias wait the OTA inputs float and
@@ -226,7 +226,7 @@ figures below come from ``signoff sim`` runs of this landing's cells on
      - serious
      - The gain bench prints the first OTA's DC gain at both ends of the swing
        on the bias cell, with its own row ota_gain. The resized OTA reads 38.5,
-       40.3 and 36.2 dB at tt, ss_cold and ff_hot.
+       40.3 and 35.9 dB at tt, ss_cold and ff_hot.
      - gain at every corner. With loads of 1 um or 0.15 um length the bench
        printed no figure, so the row fails as not measured; a printed value
        below 35 dB was not shown.

@@ -179,7 +179,8 @@ Transfer error on the macro's phases
 
 With the reset fixed and the reference buffers replaced, ``transfer`` on the macro's bias,
 phases and reset drivers reads 0.177%, 0.147% and 0.216% at tt, ss_cold and ff_hot with the
-resized amplifier, and 0.133%, 0.206% and 0.231% with the former one. The error grows with the
+resized amplifier, and 0.133%, 0.206% and 0.231% with the former one (the CI run, after the refresh capacitors went to 0.25 pF, read 0.181%, 0.161% and
+0.228% with the resized amplifier). The error grows with the
 step size (about 0.08% of a unit step for each unit of s at tt), so it acts as a gain error. The
 former deck with ideal bias and ideal phases reads 0.102% at tt with the resized amplifier against
 0.074% with the former one. About 0.075% of the tt figure therefore comes with the phase

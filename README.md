@@ -18,29 +18,28 @@ CLK --> phases (phi1e phi1 phi2e phi2, CMP)      PD --> sequencer (d_cosim or ga
 ## Results
 
 The rows are the specification's, plus the project's own rows `ota_gain`, `switch_stress` and
-`dac_order`. Each figure was printed on 2026-12-23 by
-`signoff sim signoff/sunwake.toml BENCH --corner CORNER --samples 0 --out /tmp/lead/RUN`, with the
-run folder named in the last column, on the cells of this landing. The `transfer` runs (trB) were
-made just before the CMFB refresh capacitors went from 0.1 to 0.25 pF, and the `bias`, `gain`,
-`dac` and `stress` figures come from the helpers' runs of the same cells in their worktrees; the
-CI run of this landing prints every row again. tt is 1.8 V and 27 C, ss_cold is ss, 1.62 V and
--40 C, ff_hot is ff, 1.98 V and 85 C. Every figure comes from the transistor schematic, with
-junction areas and estimated wire loads, since nothing is drawn yet.
+`dac_order`. Every figure below was printed by the CI run of this landing (`.ci/run` on a clean
+clone of commit 8dd32d5, 2026-12-23, `build/signoff/sunwake/spec/values.csv`). The same figures,
+except `transfer` and the ff_hot gain, were printed before it by
+`signoff sim signoff/sunwake.toml BENCH --corner CORNER --samples 0`, and the last column names
+those runs (folders under /tmp/lead). tt is 1.8 V and 27 C, ss_cold is ss, 1.62 V and -40 C, ff_hot
+is ff, 1.98 V and 85 C. Every figure comes from the transistor schematic, with junction areas and
+estimated wire loads, since nothing is drawn yet.
 
 | row | figure (bench) | limit | tt | ss_cold | ff_hot | status (run) |
 |---|---|---|---|---|---|---|
 | conversion_tt, conversion | mean error of 256 bits at +0.5 FS, % (`system`) | 2 | 0.78 | 0.78 | 0.78 | met (sysC) |
-| conversion_mismatch | the same, 4 mismatch samples at tt, % (`system`) | 2 | | | | not run on these cells outside CI |
+| conversion_mismatch | the same, 4 mismatch samples at tt, % (`system`) | 2 | 0 to 0.78 | | | met (CI only); the samples drew 343 to 408 uW |
 | wake | PD release to VALID with the loop converting, us (`system`) | 20 | 11.50 | | 11.50 | open at ss_cold: the second integrator's common mode settles 7.4 us after VALID (sysC) |
 | active_power | supplies and references during conversion, uW (`system`) | 400 (tt) | 385.7 | 246.5 | 574.1 | met at tt, 3.6% margin (sysC) |
-| transfer | first-integrator charge-transfer error, % (`transfer`) | 0.15 | 0.177 | 0.147 | 0.216 | open at tt and ff_hot, and only on the schematic (trB) |
+| transfer | first-integrator charge-transfer error, % (`transfer`) | 0.15 | 0.181 | 0.161 | 0.228 | open, and only on the schematic (CI only; before the refresh capacitors went to 0.25 pF, trB read 0.177, 0.147 and 0.216) |
 | sleep | supply current after PD, uA (`sleep`) | 2 (ff_hot) | | | 0.65 | met, after 273 uA of VDDA in conversion (slC) |
 | pm_int1 | phase margin, first OTA, degrees (`pm`) | 55 | 92.3 | 92.7 | 92.4 | met (pmC) |
 | pm_int2 | phase margin, second OTA, degrees (`pm`) | 55 | 89.3 | 89.9 | 89.3 | met (pmC) |
 | pm_buffers | phase margin of the reference buffers, worst of three, degrees (`pm`) | 55 | 64.9 | 63.1 | 65.6 | met (pmC) |
 | cm_settle | CM settling of both OTAs after a 20 mV VREFN step at RST release, cycles (`cmfb`) | 8 | 4 | 21 | 4 | open at ss_cold (cmC) |
 | bias_start | bias start to 2% of final current, us (`bias`) | 5 | 1.14 | 2.04 | 0.71 | met |
-| ota_gain | first OTA DC gain at +-0.4 V differential output, dB (`gain`) | 35 | 38.5 | 40.3 | 36.2 | met |
+| ota_gain | first OTA DC gain at +-0.4 V differential output, dB (`gain`) | 35 | 38.5 | 40.3 | 35.9 | met (CI only) |
 | switch_stress | worst voltage across a sampling-switch device, V (`stress`) | 1.98 (ff_hot) | | | 2.011 | open (stC) |
 | dac_order | integrator switch to DAC plate switch closing, ns (`dac`) | 0.5 | 2.61 | 4.55 | 1.76 | met |
 | seq_bench | sequencer bench failures (`seq_bench`, Icarus) | 0 | 0 | | | met |
