@@ -15,11 +15,15 @@ def defined(text):
     return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
 
 
+def code_lines(text):
+    """The lines of SPICE text with continuation lines joined and trailing ; or $ comments removed."""
+    return [re.split(r"\s[;$]", line)[0] for line in text.replace("\n+", " ").split("\n")]
+
+
 def instantiated(text):
     """Subcircuit names that X lines use (the last word before any name=value)."""
     found = set()
-    for line in text.replace("\n+", " ").split("\n"):
-        line = re.split(r"\s[;$]", line)[0]
+    for line in code_lines(text):
         if not re.match(r"(?i)\s*x", line):
             continue
         words = [word for word in line.split() if "=" not in word]

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, rawfile
+from . import measure, netlists, rawfile
 
 CELL = "cells/sunwake_bootsw.spice"
 DECK = "benches/stress.sp"
@@ -18,8 +18,8 @@ PAIRS = (("gs", 1, 2), ("gd", 1, 0), ("ds", 0, 2), ("gb", 1, 3))  # terminal ord
 def devices(text):
     """(name, [drain, gate, source, bulk], model) of every MOSFET in the subcircuit text, ports first."""
     ports, found = None, []
-    for line in text.splitlines():
-        words = line.split(";")[0].split("$")[0].split()
+    for line in netlists.code_lines(text):
+        words = line.split()
         if not words:
             continue
         if words[0].lower() == ".subckt":
@@ -34,7 +34,7 @@ def devices(text):
 def instances(text, cell):
     """{instance: {port: net}} of every instance of cell in the deck text."""
     found = {}
-    for line in text.splitlines():
+    for line in netlists.code_lines(text):
         words = line.split()
         if words and words[0].lower().startswith("x") and words[-1].lower() == cell:
             found[words[0].lower()] = words[1:-1]
