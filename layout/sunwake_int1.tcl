@@ -1,0 +1,468 @@
+# SIZES
+# kind, finger width, length and fingers of one instance
+array set size {
+    sx      {nfet 2 0.15 1}
+    say     {nfet 2 0.15 1}
+    sby     {nfet 4 0.15 1}
+    sfx     {nfet 6 0.15 1}
+    sav     {nfet 1 0.15 1}
+    sbv     {nfet 2 0.15 1}
+    rf      {nfet 2 0.15 1}
+    rx      {nfet 0.42 0.15 1}
+    ry      {nfet 0.42 0.15 1}
+    tail    {pfet 4 1 24}
+    pair    {pfet 15 1 4}
+    load    {nfet 25 4 10}
+    repsrc  {pfet 2 1 2}
+    repdio  {nfet 20.835 4 2}
+    rout    {nfet 0.5 0.15 1}
+    rinn    {nfet 0.5 0.15 1}
+    rinp    {pfet 1 0.15 1}
+    rsto    {nfet 2 0.15 1}
+    rstgn   {nfet 1 0.15 1}
+    rstgp   {pfet 2 0.15 1}
+    unit    {mim 11 11}
+    sense   {mim 22 22}
+    vbncap  {mim 11 11}
+    refresh {mim 11 11}
+}
+
+# ROW OF DEVICES
+# name, size, nets (drain gate source bulk, or top bottom), finger multiplier
+set row {
+    sxp     sx      {XP PH1E VOCM1 VSSA}        1
+    sayp    say     {AP PH1E YP VSSA}           1
+    sbyp    sby     {BP PH1E YP VSSA}           1
+    sfxp    sfx     {FP PH2 XP VSSA}            1
+    savp    sav     {AP PH2E VY VSSA}           1
+    sbvp    sbv     {BP PH2E VY VSSA}           1
+    rfp     rf      {FP RST OUTP VSSA}          1
+    rxp     rx      {XP RST VOCM1 VSSA}         1
+    ryp     ry      {YP RST VY VSSA}            1
+    rpo1    rout    {RPO PH1 VOCM1 VSSA}        1
+    rpo2    rout    {RPO PH2 OUTP VSSA}         1
+    rpi1n   rinn    {RPI PH1 VBN VSSA}          1
+    rpi2n   rinn    {RPI PH2 CMFB VSSA}         1
+    rpi1p   rinp    {RPI PH1B VBN VDDA}         1
+    rpi2p   rinp    {RPI PH2B CMFB VDDA}        1
+    rstop   rsto    {OUTP RST VOCM1 VSSA}       1
+    crp     refresh {RPO RPI}                   1
+    csp     sense   {OUTP CMFB}                 1
+    loadp0  load    {OUTP CMFB VSSA VSSA}       1
+    loadn0  load    {OUTN CMFB VSSA VSSA}       2
+    loadp1  load    {OUTP CMFB VSSA VSSA}       1
+    repdio  repdio  {VBN VBN VSSA VSSA}         1
+    cvbn    vbncap  {VBN VSSA}                  1
+    rstgn   rstgn   {CMFB RST VBN VSSA}         1
+    rstgp   rstgp   {CMFB RSTB VBN VDDA}        1
+    repsrc  repsrc  {VBN VBP1 VDDA VDDA}        1
+    tail    tail    {TAIL VBP1 VDDA VDDA}       1
+    inp0    pair    {OUTN YN TAIL TAIL}         1
+    inn0    pair    {OUTP YP TAIL TAIL}         2
+    inp1    pair    {OUTN YN TAIL TAIL}         1
+    csn     sense   {OUTN CMFB}                 1
+    crn     refresh {RNO RNI}                   1
+    rston   rsto    {OUTN RST VOCM1 VSSA}       1
+    rni2p   rinp    {RNI PH2B CMFB VDDA}        1
+    rni1p   rinp    {RNI PH1B VBN VDDA}         1
+    rni2n   rinn    {RNI PH2 CMFB VSSA}         1
+    rni1n   rinn    {RNI PH1 VBN VSSA}          1
+    rno2    rout    {RNO PH2 OUTN VSSA}         1
+    rno1    rout    {RNO PH1 VOCM1 VSSA}        1
+    ryn     ry      {YN RST VY VSSA}            1
+    rxn     rx      {XN RST VOCM1 VSSA}         1
+    rfn     rf      {FN RST OUTN VSSA}          1
+    sbvn    sbv     {BN PH2E VY VSSA}           1
+    savn    sav     {AN PH2E VY VSSA}           1
+    sfxn    sfx     {FN PH2 XN VSSA}            1
+    sbyn    sby     {BN PH1E YN VSSA}           1
+    sayn    say     {AN PH1E YN VSSA}           1
+    sxn     sx      {XN PH1E VOCM1 VSSA}        1
+}
+
+# CAPACITOR ARRAY
+# Upper case is the P side, lower case the N side, D a dummy tied to VSSA.
+# I is C_in, F is C_F, H is C_H, A is C_A and B is C_B.
+set array_map {
+    DDDDDDDDDDDDDDDDD
+    DfFfFfhiAIHFfFfFD
+    DfFfFfhiBIHFfFfFD
+    DfFfFfbiFIBFfFfFD
+    DfFfFfbbFBBFfFfFD
+    DFfFfFBBfbbfFfFfD
+    DFfFfFBIfibfFfFfD
+    DFfFfFHIbihfFfFfD
+    DFfFfFHIaihfFfFfD
+    DDDDDDDDDDDDDDDDD
+}
+array set unit_nets {
+    I {TINP XP}   i {TINN XN}
+    F {FP OUTP}   f {FN OUTN}
+    H {YP XP}     h {YN XN}
+    A {TAP AP}    a {TAN AN}
+    B {BP OUTP}   b {BN OUTN}
+    D {{} VSSA}
+}
+
+# CHANNEL TRACKS
+set tracks {
+    VDDA VSSA TAIL CMFB VBN OUTP OUTN YP YN XP XN FP FN AP AN BP BN
+    TINP TINN TAP TAN VBP1 VOCM1 VY PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB
+    RST RSTB RPO RPI RNO RNI
+}
+set ports {
+    TINP TINN TAP TAN OUTP OUTN PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB
+    RST RSTB VOCM1 VY VBP1 VDDA VSSA
+}
+
+set track_top -3.0
+set track_pitch 1.0
+set margin 46.0
+set device_gap 2.5
+set unit_pitch_x 14.0
+set unit_pitch_y 16.0
+set bus_pitch 2.0
+set drop_pitch 3.2
+
+# DRAWING HELPERS
+proc um {v} {
+    return [format %.3fum [expr {round($v * 200) / 200.0}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+proc pad {layer x y hx hy} {
+    rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+}
+
+# Vias go in last, because paint laid over a contact replaces it.
+set vias {}
+proc via {kind x y} {
+    global vias
+    switch $kind {
+        mcon {pad li $x $y 0.085 0.085; pad m1 $x $y 0.145 0.115}
+        via1 {pad m1 $x $y 0.16 0.19; pad m2 $x $y 0.145 0.19}
+        via2 {pad m2 $x $y 0.145 0.185; pad m3 $x $y 0.17 0.17}
+        via3 {pad m3 $x $y 0.16 0.19; pad m4 $x $y 0.19 0.19}
+        via4 {pad m4 $x $y 0.7 0.7; pad m5 $x $y 0.8 0.8}
+    }
+    lappend vias $kind $x $y
+}
+
+proc paint_vias {} {
+    global vias
+    array set half {mcon 0.085 via1 0.13 via2 0.14 via3 0.16 via4 0.59}
+    foreach {kind x y} $vias {
+        pad $kind $x $y $half($kind) $half($kind)
+    }
+}
+
+proc track_y {net} {
+    global tracks track_top track_pitch
+    set k [lsearch -exact $tracks $net]
+    if {$k < 0} {error "no track for $net"}
+    return [expr {$track_top - $k * $track_pitch}]
+}
+
+# m3 from a via2 at (x, y) down to the net's track
+proc stub {net x y} {
+    set yt [track_y $net]
+    rect m3 [expr {$x - 0.15}] $yt [expr {$x + 0.15}] $y
+    via via2 $x $y
+    via via2 $x $yt
+}
+
+# via1 at y and via2 0.45 below, with the m2 between
+proc drop {x y} {
+    rect m2 [expr {$x - 0.145}] [expr {$y - 0.45}] [expr {$x + 0.145}] $y
+    via via1 $x $y
+    return [expr {$y - 0.45}]
+}
+
+# Place a generated cell with its origin at (x, y), or at the origin when asked for its box.
+proc place {name celldef x y} {
+    getcell $celldef child 0 0 parent [um $x] [um $y]
+    identify $name
+}
+
+proc make_device {name kind w l nf} {
+    box values 0 0 0 0
+    if {$kind eq "mim"} {
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
+    } else {
+        magic::gencell sky130::sky130_fd_pr__${kind}_01v8 $name w $w l $l nf $nf botc 1 topc 0
+    }
+    set celldef [instance list celldef $name]
+    select cell $name
+    delete
+    place $name $celldef 0 0
+    select cell $name
+    set um_box {}
+    foreach v [box values] {lappend um_box [expr {$v / 200.0}]}
+    delete
+    return [list $celldef $um_box]
+}
+
+# TRANSISTOR TERMINALS
+# Contact columns sit l + 0.29 apart with the drain on the left. The gate is contacted below the
+# diffusion, and the guard ring lies 0.125 (n) or 0.18 (p) inside the cell's box.
+proc wire_mos {kind w l nf ox oy bbox nets} {
+    lassign $nets nd ng ns nb
+    set dx [expr {$l + 0.29}]
+    if {$kind eq "nfet"} {
+        set yoff 0.155; set gate_gap 0.275; set ring_in 0.125
+    } else {
+        set yoff 0.18; set gate_gap 0.32; set ring_in 0.18
+    }
+    set diff_bot [expr {$oy + $yoff - $w / 2.0}]
+    set yg [expr {$diff_bot - $gate_gap}]
+    set rb [expr {$oy + [lindex $bbox 1] + $ring_in}]
+
+    if {$dx < 1.0} {
+        # Columns too close for two m3 stubs: jog out on m1 past the guard ring.
+        set jy [expr {$diff_bot + 0.15}]
+        foreach side {-1 1} net [list $nd $ns] {
+            set xc [expr {$ox + $side * 0.22}]
+            set xj [expr {$ox + $side * 1.425}]
+            rect m1 $xc $diff_bot $xj [expr {$diff_bot + 0.3}]
+            stub $net $xj [drop $xj $jy]
+        }
+        set xg $ox
+        set xb [expr {$ox - 0.7}]
+    } else {
+        for {set j 0} {$j <= $nf} {incr j} {
+            set xc [expr {$ox + ($j - $nf / 2.0) * $dx}]
+            set net [expr {$j % 2 ? $ns : $nd}]
+            set yv [expr {$diff_bot + 0.35}]
+            stub $net $xc [drop $xc $yv]
+        }
+        set x0 [expr {$ox + (0.5 - $nf / 2.0) * $dx}]
+        set x1 [expr {$ox + ($nf - 0.5 - $nf / 2.0) * $dx}]
+        rect m1 [expr {$x0 - $l / 2.0 + 0.02}] [expr {$yg - 0.115}] [expr {$x1 + $l / 2.0 - 0.02}] [expr {$yg + 0.115}]
+        set xg $x0
+        set xb [expr {$x0 + $dx}]
+    }
+
+    # gate
+    rect m1 [expr {$xg - 0.16}] [expr {$yg - 0.265}] [expr {$xg + 0.16}] [expr {$yg + 0.115}]
+    stub $ng $xg [drop $xg [expr {$yg - 0.075}]]
+
+    # bulk through the guard ring
+    via mcon $xb [expr {$rb + 0.085}]
+    rect m1 [expr {$xb - 0.16}] [expr {$rb - 0.54}] [expr {$xb + 0.16}] [expr {$rb + 0.2}]
+    stub $nb $xb [drop $xb [expr {$rb - 0.35}]]
+}
+
+# MIM TERMINALS
+# The top plate leaves on an m4 tab below the cell and drops to m3; the bottom plate drops on m3.
+proc wire_mim {l ox oy nets} {
+    lassign $nets top bottom
+    set xc [expr {$ox - 0.73}]
+    set plate_bot [expr {$oy - $l / 2.0 - 0.2}]
+    rect m4 [expr {$xc - 0.3}] [expr {$plate_bot + 0.7}] [expr {$xc + 0.3}] [expr {$plate_bot - 1.4}]
+    via via3 $xc [expr {$plate_bot - 1.2}]
+    stub $top $xc [expr {$plate_bot - 1.65}]
+    rect m3 [expr {$xc - 0.16}] [expr {$plate_bot - 1.65}] [expr {$xc + 0.16}] [expr {$plate_bot - 1.2}]
+    set xb [expr {$xc + 2.0}]
+    rect m3 [expr {$xb - 0.15}] [expr {$plate_bot - 0.5}] [expr {$xb + 0.15}] [expr {$plate_bot + 0.1}]
+    stub $bottom $xb [expr {$plate_bot - 0.5}]
+}
+
+# BUILD
+file mkdir build/layout
+load sunwake_int1
+box values 0 0 0 0
+
+set cursor 0.0
+set row_top 0.0
+array set made {}
+foreach {name kind nets mult} $row {
+    lassign [concat $size($kind) 1] type w l nf
+    set nf [expr {$nf * $mult}]
+    set key "$type/$w/$l/$nf"
+    if {![info exists made($key)]} {
+        set made($key) [make_device tmp_$name $type $w $l $nf]
+    }
+    lassign $made($key) celldef bbox
+    lassign $bbox bx0 by0 bx1 by1
+    set ox [expr {$cursor - $bx0}]
+    set oy [expr {-$by0}]
+    if {$type eq "mim"} {
+        set oy [expr {$oy + 2.0}]
+    }
+    place $name $celldef $ox $oy
+    if {$type eq "mim"} {
+        wire_mim $l $ox $oy $nets
+    } else {
+        wire_mos $type $w $l $nf $ox $oy $bbox $nets
+    }
+    set cursor [expr {$ox + $bx1 + $device_gap}]
+    set row_top [expr {max($row_top, $oy + $by1)}]
+}
+set row_end $cursor
+
+# CAPACITOR ARRAY PLACEMENT
+lassign [make_device tmp_unit mim {*}[lrange $size(unit) 1 2] 1] unit_def unit_box
+set rows [llength $array_map]
+set cols [string length [lindex $array_map 0]]
+set top_nets {}
+set bottom_nets {}
+foreach line $array_map {
+    foreach code [split $line ""] {
+        lassign $unit_nets($code) t b
+        if {$t ne "" && [lsearch -exact $top_nets $t] < 0} {lappend top_nets $t}
+        if {[lsearch -exact $bottom_nets $b] < 0} {lappend bottom_nets $b}
+    }
+}
+set zone_bottom [expr {$row_top + 4.0}]
+set zone_buses [llength $top_nets]
+set array_y0 [expr {$zone_bottom + $zone_buses * $bus_pitch + 12.0}]
+set array_x0 8.0
+
+proc unit_xy {c r} {
+    global array_x0 array_y0 unit_pitch_x unit_pitch_y rows
+    return [list [expr {$array_x0 + $c * $unit_pitch_x}] [expr {$array_y0 + ($rows - 1 - $r) * $unit_pitch_y}]]
+}
+
+# lanes: m5 over each half column, at most three top nets each
+set half_rows [expr {($rows - 2) / 2}]
+array set lane {}
+set r 0
+foreach line $array_map {
+    set c 0
+    foreach code [split $line ""] {
+        lassign $unit_nets($code) t b
+        lassign [unit_xy $c $r] ux uy
+        place u_${r}_${c} $unit_def $ux $uy
+        if {$t eq ""} {
+            rect m4 [expr {$ux + 4.4}] [expr {$uy - 2.0}] [expr {$ux + 6.1}] [expr {$uy + 2.0}]
+        } else {
+            set half [expr {$r <= $half_rows ? "upper" : "lower"}]
+            if {![info exists lane($c,$half)]} {set lane($c,$half) {}}
+            set k [lsearch -exact $lane($c,$half) $t]
+            if {$k < 0} {
+                lappend lane($c,$half) $t
+                set k [expr {[llength $lane($c,$half)] - 1}]
+            }
+            if {$k > 2} {error "column $c $half has more than three top nets"}
+            set lx [expr {$ux - 0.73 + ($k - 1) * 3.2}]
+            via via4 $lx $uy
+            lappend lane_units($c,$half,$k) $uy
+        }
+        incr c
+    }
+    incr r
+}
+
+# gap stripes: m2 below each row, one per bottom net of the row
+set left_edge [expr {$array_x0 - 8.0}]
+set r 0
+foreach line $array_map {
+    set row_nets {}
+    foreach code [split $line ""] {
+        set b [lindex $unit_nets($code) 1]
+        if {[lsearch -exact $row_nets $b] < 0} {lappend row_nets $b}
+    }
+    lassign [unit_xy 0 $r] ux uy
+    foreach b $row_nets {
+        set s [lsearch -exact $row_nets $b]
+        set ys [expr {$uy - 6.3 - $s * 0.7}]
+        set bx [expr {$left_edge - 2.0 - [lsearch -exact $bottom_nets $b] * 1.0}]
+        rect m2 $bx [expr {$ys - 0.2}] [lindex [unit_xy [expr {$cols - 1}] $r] 0] [expr {$ys + 0.2}]
+        via via2 $bx $ys
+        lappend bus_top($b) $ys
+        set stripe($r,$b) $ys
+    }
+    set c 0
+    foreach code [split $line ""] {
+        set b [lindex $unit_nets($code) 1]
+        lassign [unit_xy $c $r] ux uy
+        set ys $stripe($r,$b)
+        rect m3 [expr {$ux - 0.2}] $ys [expr {$ux + 0.2}] [expr {$uy - 5.5}]
+        via via2 $ux $ys
+        incr c
+    }
+    incr r
+}
+
+# bottom-plate buses: m3 down the left margin to the tracks
+foreach b $bottom_nets {
+    set bx [expr {$left_edge - 2.0 - [lsearch -exact $bottom_nets $b] * 1.0}]
+    set ytop [tcl::mathfunc::max {*}$bus_top($b)]
+    rect m3 [expr {$bx - 0.15}] [track_y $b] [expr {$bx + 0.15}] $ytop
+    via via2 $bx [track_y $b]
+}
+
+# top-plate zones: m4 buses above and below the array, m5 drops down the left margin
+set zone_top [expr {[lindex [unit_xy 0 0] 1] + 8.0}]
+set drop_x0 [expr {$left_edge - 12.0}]
+foreach t $top_nets {
+    set i [lsearch -exact $top_nets $t]
+    set dxp [expr {$drop_x0 - $i * $drop_pitch}]
+    set yup [expr {$zone_top + $i * $bus_pitch}]
+    set ylo [expr {$zone_bottom + $i * $bus_pitch}]
+    set up_end $dxp
+    set lo_end $dxp
+    for {set c 0} {$c < $cols} {incr c} {
+        foreach half {upper lower} {
+            if {![info exists lane($c,$half)]} continue
+            set k [lsearch -exact $lane($c,$half) $t]
+            if {$k < 0} continue
+            lassign [unit_xy $c 0] ux uy
+            set lx [expr {$ux - 0.73 + ($k - 1) * 3.2}]
+            set ys $lane_units($c,$half,$k)
+            if {$half eq "upper"} {
+                rect m5 [expr {$lx - 0.8}] [expr {[tcl::mathfunc::min {*}$ys] - 0.8}] [expr {$lx + 0.8}] [expr {$yup + 0.8}]
+                via via4 $lx $yup
+                set up_end [expr {max($up_end, $lx)}]
+            } else {
+                rect m5 [expr {$lx - 0.8}] [expr {$ylo - 0.8}] [expr {$lx + 0.8}] [expr {[tcl::mathfunc::max {*}$ys] + 0.8}]
+                via via4 $lx $ylo
+                set lo_end [expr {max($lo_end, $lx)}]
+            }
+        }
+    }
+    set yt [track_y $t]
+    set ytop $yt
+    if {$up_end > $dxp} {
+        rect m4 [expr {$dxp - 0.7}] [expr {$yup - 0.7}] [expr {$up_end + 0.7}] [expr {$yup + 0.7}]
+        via via4 $dxp $yup
+        set ytop $yup
+    }
+    if {$lo_end > $dxp} {
+        rect m4 [expr {$dxp - 0.7}] [expr {$ylo - 0.7}] [expr {$lo_end + 0.7}] [expr {$ylo + 0.7}]
+        via via4 $dxp $ylo
+        set ytop [expr {max($ytop, $ylo)}]
+    }
+    rect m5 [expr {$dxp - 0.8}] [expr {$yt + 0.7}] [expr {$dxp + 0.8}] [expr {$ytop + 0.8}]
+    via via4 $dxp [expr {$yt + 1.5}]
+    rect m4 [expr {$dxp - 0.2}] [expr {$yt + 0.3}] [expr {$dxp + 0.2}] [expr {$yt + 1.5}]
+    via via3 $dxp [expr {$yt + 0.55}]
+    rect m3 [expr {$dxp - 0.16}] $yt [expr {$dxp + 0.16}] [expr {$yt + 0.55}]
+    via via2 $dxp $yt
+}
+
+# TRACKS AND PORTS
+set track_x0 [expr {$drop_x0 - [llength $top_nets] * $drop_pitch - 1.0}]
+set track_x1 [expr {$row_end + 1.0}]
+foreach net $tracks {
+    set yt [track_y $net]
+    rect m2 $track_x0 [expr {$yt - 0.25}] $track_x1 [expr {$yt + 0.25}]
+}
+paint_vias
+foreach net $ports {
+    set yt [track_y $net]
+    box values [um $track_x0] [um [expr {$yt - 0.25}]] [um [expr {$track_x0 + 1.0}]] [um [expr {$yt + 0.25}]]
+    label $net c m2
+    port make
+}
+
+select top cell
+puts "BOUNDS [box values]"
+gds write build/layout/sunwake_int1.gds
+quit -noprompt
