@@ -167,34 +167,4 @@ xrfn FN RST OUTN VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xrxn XN RST VOCM1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; X to VOCM1
 xryn YN RST VY VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, on the amplifier input
 
-* WIRE LOADS
-cw_tinp TINP VSSA 10f
-cw_tinn TINN VSSA 10f
-cw_tap TAP VSSA 5f
-cw_tan TAN VSSA 5f
-cw_outp OUTP VSSA 20f
-cw_outn OUTN VSSA 20f
-cw_ph1 PH1 VSSA 10f
-cw_ph1b PH1B VSSA 5f
-cw_ph1e PH1E VSSA 10f
-cw_ph1eb PH1EB VSSA 2f
-cw_ph2 PH2 VSSA 10f
-cw_ph2b PH2B VSSA 5f
-cw_ph2e PH2E VSSA 10f
-cw_ph2eb PH2EB VSSA 2f
-cw_rst RST VSSA 5f
-cw_rstb RSTB VSSA 5f
-cw_vocm1 VOCM1 VSSA 10f
-cw_vy VY VSSA 10f
-cw_vbp1 VBP1 VSSA 5f
-cw_xp XP VSSA 15f
-cw_xn XN VSSA 15f
-cw_yp YP VSSA 10f
-cw_yn YN VSSA 10f
-cw_fp FP VSSA 20f
-cw_fn FN VSSA 20f
-cw_ap AP VSSA 3f
-cw_an AN VSSA 3f
-cw_bp BP VSSA 5f
-cw_bn BN VSSA 5f
 .ends

@@ -74,24 +74,4 @@ xrston OUTN RST VOCM VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xrstgn CMFB RST VBN VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; charges the load gates
 xrstgp CMFB RSTB VBN VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; charges the load gates
 
-* WIRE LOADS
-cw_inp INP VSSA 10f
-cw_inn INN VSSA 10f
-cw_outp OUTP VSSA 15f
-cw_outn OUTN VSSA 15f
-cw_vocm VOCM VSSA 10f
-cw_vbp VBP VSSA 15f
-cw_ck1 CK1 VSSA 5f
-cw_ck1b CK1B VSSA 5f
-cw_ck2 CK2 VSSA 5f
-cw_ck2b CK2B VSSA 5f
-cw_rst RST VSSA 5f
-cw_rstb RSTB VSSA 5f
-cw_tail TAIL VSSA 15f
-cw_cmfb CMFB VSSA 10f
-cw_vbn VBN VSSA 5f
-cw_rpo RPO VSSA 3f
-cw_rpi RPI VSSA 3f
-cw_rno RNO VSSA 3f
-cw_rni RNI VSSA 3f
 .ends
