@@ -259,18 +259,19 @@ proc wire_mos {kind w l nf ox oy bbox nets} {
 }
 
 # MIM TERMINALS
-# The top plate leaves on an m4 tab below the cell and drops to m3; the bottom plate drops on m3.
-proc wire_mim {l ox oy nets} {
+# m3 may come no nearer than 1.34 to a MIM top plate, so the bottom plate is tapped at its far
+# right edge, and the top plate leaves on an m4 tab that drops to m3 1.6 below the cell.
+proc wire_mim {w l ox oy nets} {
     lassign $nets top bottom
     set xc [expr {$ox - 0.73}]
     set plate_bot [expr {$oy - $l / 2.0 - 0.2}]
-    rect m4 [expr {$xc - 0.3}] [expr {$plate_bot + 0.7}] [expr {$xc + 0.3}] [expr {$plate_bot - 1.4}]
-    via via3 $xc [expr {$plate_bot - 1.2}]
-    stub $top $xc [expr {$plate_bot - 1.65}]
-    rect m3 [expr {$xc - 0.16}] [expr {$plate_bot - 1.65}] [expr {$xc + 0.16}] [expr {$plate_bot - 1.2}]
-    set xb [expr {$xc + 2.0}]
-    rect m3 [expr {$xb - 0.15}] [expr {$plate_bot - 0.5}] [expr {$xb + 0.15}] [expr {$plate_bot + 0.1}]
-    stub $bottom $xb [expr {$plate_bot - 0.5}]
+    rect m4 [expr {$xc - 0.3}] [expr {$plate_bot + 0.7}] [expr {$xc + 0.3}] [expr {$plate_bot - 1.8}]
+    via via3 $xc [expr {$plate_bot - 1.6}]
+    rect m3 [expr {$xc - 0.16}] [expr {$plate_bot - 2.05}] [expr {$xc + 0.16}] [expr {$plate_bot - 1.6}]
+    stub $top $xc [expr {$plate_bot - 2.05}]
+    set xb [expr {$ox + $w / 2.0 + 0.93 - 0.16}]
+    rect m3 [expr {$xb - 0.15}] [expr {$plate_bot - 1.0}] [expr {$xb + 0.15}] [expr {$plate_bot + 0.1}]
+    stub $bottom $xb [expr {$plate_bot - 1.0}]
 }
 
 # BUILD
@@ -297,7 +298,7 @@ foreach {name kind nets mult} $row {
     }
     place $name $celldef $ox $oy
     if {$type eq "mim"} {
-        wire_mim $l $ox $oy $nets
+        wire_mim $w $l $ox $oy $nets
     } else {
         wire_mos $type $w $l $nf $ox $oy $bbox $nets
     }
@@ -371,9 +372,9 @@ foreach line $array_map {
     lassign [unit_xy 0 $r] ux uy
     foreach b $row_nets {
         set s [lsearch -exact $row_nets $b]
-        set ys [expr {$uy - 6.3 - $s * 0.7}]
+        set ys [expr {$uy - 6.3 - $s * 0.65}]
         set bx [expr {$left_edge - 2.0 - [lsearch -exact $bottom_nets $b] * 1.0}]
-        rect m2 $bx [expr {$ys - 0.2}] [lindex [unit_xy [expr {$cols - 1}] $r] 0] [expr {$ys + 0.2}]
+        rect m2 $bx [expr {$ys - 0.2}] [expr {[lindex [unit_xy [expr {$cols - 1}] $r] 0] + 6.6}] [expr {$ys + 0.2}]
         via via2 $bx $ys
         lappend bus_top($b) $ys
         set stripe($r,$b) $ys
@@ -383,8 +384,8 @@ foreach line $array_map {
         set b [lindex $unit_nets($code) 1]
         lassign [unit_xy $c $r] ux uy
         set ys $stripe($r,$b)
-        rect m3 [expr {$ux - 0.2}] $ys [expr {$ux + 0.2}] [expr {$uy - 5.5}]
-        via via2 $ux $ys
+        rect m3 [expr {$ux + 6.12}] $ys [expr {$ux + 6.42}] [expr {$uy - 5.0}]
+        via via2 [expr {$ux + 6.25}] $ys
         incr c
     }
     incr r
