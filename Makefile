@@ -4,9 +4,10 @@ CORNER ?= tt
 
 .PHONY: all test system slice signoff clean
 
-all: seq
+all: seq layout
 
 include mk/seq.mk
+include mk/layout.mk
 
 test:
 	$(PYTHON) -m pytest -q tests
