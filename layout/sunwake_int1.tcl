@@ -105,10 +105,12 @@ array set unit_nets {
 }
 
 # CHANNEL TRACKS
+# A VSSA entry after the first is a shield line between nets that must not couple.
 set tracks {
-    VDDA VSSA TAIL CMFB VBN OUTP OUTN YP YN XP XN FP FN AP AN BP BN
-    TINP TINN TAP TAN VBP1 VOCM1 VY PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB
-    RST RSTB RPO RPI RNO RNI
+    VDDA VSSA TAIL VBP1 VBN CMFB RPO RPI RNO RNI
+    PH1 PH1B PH2 PH2B RST RSTB PH1E PH1EB PH2E PH2EB VOCM1 VY
+    VSSA OUTP VSSA OUTN VSSA YP VSSA YN VSSA XP VSSA XN VSSA FP VSSA FN
+    VSSA AP VSSA AN VSSA BP VSSA BN VSSA TINP TINN TAP TAN
 }
 set ports {
     TINP TINN TAP TAN OUTP OUTN PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB
@@ -120,7 +122,7 @@ set track_pitch 1.0
 set margin 46.0
 set device_gap 2.5
 set unit_pitch_x 14.0
-set unit_pitch_y 16.0
+set unit_pitch_y 17.0
 set bus_pitch 2.0
 set drop_pitch 3.2
 
@@ -170,7 +172,13 @@ proc track_y {net} {
 }
 
 # m3 from a via2 at (x, y) down to the net's track
+proc reach {net x} {
+    global reach
+    lappend reach($net) $x
+}
+
 proc stub {net x y} {
+    reach $net $x
     set yt [track_y $net]
     rect m3 [expr {$x - 0.15}] $yt [expr {$x + 0.15}] $y
     via via2 $x $y
@@ -311,18 +319,19 @@ set row_end $cursor
 lassign [make_device tmp_unit mim {*}[lrange $size(unit) 1 2] 1] unit_def unit_box
 set rows [llength $array_map]
 set cols [string length [lindex $array_map 0]]
-set top_nets {}
-set bottom_nets {}
-foreach line $array_map {
-    foreach code [split $line ""] {
-        lassign $unit_nets($code) t b
-        if {$t ne "" && [lsearch -exact $top_nets $t] < 0} {lappend top_nets $t}
-        if {[lsearch -exact $bottom_nets $b] < 0} {lappend bottom_nets $b}
-    }
+set bottom_nets {OUTP AP XP VSSA XN AN OUTN}
+
+# Slots of the gap stripes from the plate down, and of the m4 buses in the zones above and below
+# the array. VSSA lines keep X, Y and F away from the nets that swing.
+set stripe_slots {VSSA OUTP VSSA XP {AP AN} XN VSSA OUTN VSSA}
+set zone_slots {FP VSSA FN VSSA YP VSSA YN VSSA BP VSSA BN VSSA TINP TINN TAP TAN}
+set drop_nets {}
+foreach t $zone_slots {
+    if {[lsearch -exact $drop_nets $t] < 0} {lappend drop_nets $t}
 }
+set zone_height [expr {[llength $zone_slots] * $bus_pitch}]
 set zone_bottom [expr {$row_top + 4.0}]
-set zone_buses [llength $top_nets]
-set array_y0 [expr {$zone_bottom + $zone_buses * $bus_pitch + 12.0}]
+set array_y0 [expr {$zone_bottom + $zone_height + 12.0}]
 set array_x0 8.0
 
 proc unit_xy {c r} {
@@ -360,24 +369,30 @@ foreach line $array_map {
     incr r
 }
 
-# gap stripes: m2 below each row, one per bottom net of the row
+# gap stripes: m2 below each row, for the bottom nets of the row and the shields
 set left_edge [expr {$array_x0 - 8.0}]
+set array_x1 [expr {[lindex [unit_xy [expr {$cols - 1}] 0] 0] + 6.6}]
 set r 0
 foreach line $array_map {
     set row_nets {}
     foreach code [split $line ""] {
-        set b [lindex $unit_nets($code) 1]
-        if {[lsearch -exact $row_nets $b] < 0} {lappend row_nets $b}
+        lappend row_nets [lindex $unit_nets($code) 1]
     }
     lassign [unit_xy 0 $r] ux uy
-    foreach b $row_nets {
-        set s [lsearch -exact $row_nets $b]
-        set ys [expr {$uy - 6.3 - $s * 0.65}]
-        set bx [expr {$left_edge - 2.0 - [lsearch -exact $bottom_nets $b] * 1.0}]
-        rect m2 $bx [expr {$ys - 0.2}] [expr {[lindex [unit_xy [expr {$cols - 1}] $r] 0] + 6.6}] [expr {$ys + 0.2}]
+    set s 0
+    foreach slot $stripe_slots {
+        set ys [expr {$uy - 6.3 - $s * 0.55}]
+        incr s
+        set b ""
+        foreach n $slot {
+            if {$n eq "VSSA" || [lsearch -exact $row_nets $n] >= 0} {set b $n}
+        }
+        if {$b eq ""} continue
+        set bx [expr {$left_edge - 2.0 - [lsearch -exact $bottom_nets $b] * 1.5}]
+        rect m2 $bx [expr {$ys - 0.18}] $array_x1 [expr {$ys + 0.18}]
         via via2 $bx $ys
         lappend bus_top($b) $ys
-        set stripe($r,$b) $ys
+        if {![info exists stripe($r,$b)]} {set stripe($r,$b) $ys}
     }
     set c 0
     foreach code [split $line ""] {
@@ -393,7 +408,8 @@ foreach line $array_map {
 
 # bottom-plate buses: m3 down the left margin to the tracks
 foreach b $bottom_nets {
-    set bx [expr {$left_edge - 2.0 - [lsearch -exact $bottom_nets $b] * 1.0}]
+    set bx [expr {$left_edge - 2.0 - [lsearch -exact $bottom_nets $b] * 1.5}]
+    reach $b $bx
     set ytop [tcl::mathfunc::max {*}$bus_top($b)]
     rect m3 [expr {$bx - 0.15}] [track_y $b] [expr {$bx + 0.15}] $ytop
     via via2 $bx [track_y $b]
@@ -402,43 +418,39 @@ foreach b $bottom_nets {
 # top-plate zones: m4 buses above and below the array, m5 drops down the left margin
 set zone_top [expr {[lindex [unit_xy 0 0] 1] + 8.0}]
 set drop_x0 [expr {$left_edge - 12.0}]
-foreach t $top_nets {
-    set i [lsearch -exact $top_nets $t]
-    set dxp [expr {$drop_x0 - $i * $drop_pitch}]
-    set yup [expr {$zone_top + $i * $bus_pitch}]
-    set ylo [expr {$zone_bottom + $i * $bus_pitch}]
-    set up_end $dxp
-    set lo_end $dxp
-    for {set c 0} {$c < $cols} {incr c} {
-        foreach half {upper lower} {
-            if {![info exists lane($c,$half)]} continue
-            set k [lsearch -exact $lane($c,$half) $t]
-            if {$k < 0} continue
-            lassign [unit_xy $c 0] ux uy
-            set lx [expr {$ux - 0.73 + ($k - 1) * 3.2}]
-            set ys $lane_units($c,$half,$k)
-            if {$half eq "upper"} {
-                rect m5 [expr {$lx - 0.8}] [expr {[tcl::mathfunc::min {*}$ys] - 0.8}] [expr {$lx + 0.8}] [expr {$yup + 0.8}]
-                via via4 $lx $yup
-                set up_end [expr {max($up_end, $lx)}]
-            } else {
-                rect m5 [expr {$lx - 0.8}] [expr {$ylo - 0.8}] [expr {$lx + 0.8}] [expr {[tcl::mathfunc::max {*}$ys] + 0.8}]
-                via via4 $lx $ylo
-                set lo_end [expr {max($lo_end, $lx)}]
-            }
-        }
-    }
+foreach t $drop_nets {
+    set dxp [expr {$drop_x0 - [lsearch -exact $drop_nets $t] * $drop_pitch}]
     set yt [track_y $t]
     set ytop $yt
-    if {$up_end > $dxp} {
-        rect m4 [expr {$dxp - 0.7}] [expr {$yup - 0.7}] [expr {$up_end + 0.7}] [expr {$yup + 0.7}]
-        via via4 $dxp $yup
-        set ytop $yup
-    }
-    if {$lo_end > $dxp} {
-        rect m4 [expr {$dxp - 0.7}] [expr {$ylo - 0.7}] [expr {$lo_end + 0.7}] [expr {$ylo + 0.7}]
-        via via4 $dxp $ylo
-        set ytop [expr {max($ytop, $ylo)}]
+    set i 0
+    foreach slot $zone_slots {
+        set yup [expr {$zone_top + $i * $bus_pitch}]
+        set ylo [expr {$zone_bottom + $i * $bus_pitch}]
+        incr i
+        if {$slot ne $t} continue
+        foreach half {upper lower} y [list $yup $ylo] {
+            set bus_end [expr {$t eq "VSSA" ? $array_x1 : $dxp}]
+            for {set c 0} {$c < $cols} {incr c} {
+                if {![info exists lane($c,$half)]} continue
+                set k [lsearch -exact $lane($c,$half) $t]
+                if {$k < 0} continue
+                lassign [unit_xy $c 0] ux uy
+                set lx [expr {$ux - 0.73 + ($k - 1) * 3.2}]
+                set ys $lane_units($c,$half,$k)
+                if {$half eq "upper"} {
+                    rect m5 [expr {$lx - 0.8}] [expr {[tcl::mathfunc::min {*}$ys] - 0.8}] [expr {$lx + 0.8}] [expr {$y + 0.8}]
+                } else {
+                    rect m5 [expr {$lx - 0.8}] [expr {$y - 0.8}] [expr {$lx + 0.8}] [expr {[tcl::mathfunc::max {*}$ys] + 0.8}]
+                }
+                via via4 $lx $y
+                set bus_end [expr {max($bus_end, $lx)}]
+            }
+            if {$bus_end > $dxp} {
+                rect m4 [expr {$dxp - 0.7}] [expr {$y - 0.7}] [expr {$bus_end + 0.7}] [expr {$y + 0.7}]
+                via via4 $dxp $y
+                set ytop [expr {max($ytop, $y)}]
+            }
+        }
     }
     rect m5 [expr {$dxp - 0.8}] [expr {$yt + 0.7}] [expr {$dxp + 0.8}] [expr {$ytop + 0.8}]
     via via4 $dxp [expr {$yt + 1.5}]
@@ -446,15 +458,32 @@ foreach t $top_nets {
     via via3 $dxp [expr {$yt + 0.55}]
     rect m3 [expr {$dxp - 0.16}] $yt [expr {$dxp + 0.16}] [expr {$yt + 0.55}]
     via via2 $dxp $yt
+    reach $t $dxp
 }
 
 # TRACKS AND PORTS
-set track_x0 [expr {$drop_x0 - [llength $top_nets] * $drop_pitch - 1.0}]
+# A track runs from its leftmost to its rightmost tap, and a port's from the left edge.
+set track_x0 [expr {$drop_x0 - [llength $drop_nets] * $drop_pitch - 1.0}]
 set track_x1 [expr {$row_end + 1.0}]
+set spine_x [expr {$track_x0 + 0.4}]
+set k 0
 foreach net $tracks {
-    set yt [track_y $net]
-    rect m2 $track_x0 [expr {$yt - 0.25}] $track_x1 [expr {$yt + 0.25}]
+    set yt [expr {$track_top - $k * $track_pitch}]
+    if {$net eq "VSSA"} {
+        lassign [list $track_x0 $track_x1] x0 x1
+        via via2 $spine_x $yt
+        set spine_bottom $yt
+    } elseif {![info exists reach($net)]} {
+        lassign [list $track_x0 [expr {$track_x0 + 2.0}]] x0 x1
+    } else {
+        set x0 [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.3}]
+        set x1 [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.3}]
+        if {[lsearch -exact $ports $net] >= 0} {set x0 $track_x0}
+    }
+    rect m2 $x0 [expr {$yt - 0.25}] $x1 [expr {$yt + 0.25}]
+    incr k
 }
+rect m3 [expr {$spine_x - 0.15}] $spine_bottom [expr {$spine_x + 0.15}] [track_y VSSA]
 paint_vias
 foreach net $ports {
     set yt [track_y $net]
