@@ -193,8 +193,8 @@ proc drop {x y} {
 }
 
 # Place a generated cell with its origin at (x, y), or at the origin when asked for its box.
-proc place {name celldef x y} {
-    getcell $celldef child 0 0 parent [um $x] [um $y]
+proc place {name celldef x y {orient 0}} {
+    getcell $celldef $orient child 0 0 parent [um $x] [um $y]
     identify $name
 }
 
@@ -339,6 +339,12 @@ proc unit_xy {c r} {
     return [list [expr {$array_x0 + $c * $unit_pitch_x}] [expr {$array_y0 + ($rows - 1 - $r) * $unit_pitch_y}]]
 }
 
+# Odd columns are mirrored, so that neighbours face top plate to top plate and bottom plate
+# to bottom plate. A top plate beside the other side's bottom plate would couple C_F across.
+proc unit_side {c} {
+    return [expr {$c % 2 ? -1 : 1}]
+}
+
 # lanes: m5 over each half column, at most three top nets each
 set half_rows [expr {($rows - 2) / 2}]
 array set lane {}
@@ -348,9 +354,10 @@ foreach line $array_map {
     foreach code [split $line ""] {
         lassign $unit_nets($code) t b
         lassign [unit_xy $c $r] ux uy
-        place u_${r}_${c} $unit_def $ux $uy
+        set e [unit_side $c]
+        place u_${r}_${c} $unit_def $ux $uy [expr {$e > 0 ? 0 : "h"}]
         if {$t eq ""} {
-            rect m4 [expr {$ux + 4.4}] [expr {$uy - 2.0}] [expr {$ux + 6.1}] [expr {$uy + 2.0}]
+            rect m4 [expr {$ux + $e * 4.4}] [expr {$uy - 2.0}] [expr {$ux + $e * 6.1}] [expr {$uy + 2.0}]
         } else {
             set half [expr {$r <= $half_rows ? "upper" : "lower"}]
             if {![info exists lane($c,$half)]} {set lane($c,$half) {}}
@@ -360,7 +367,7 @@ foreach line $array_map {
                 set k [expr {[llength $lane($c,$half)] - 1}]
             }
             if {$k > 2} {error "column $c $half has more than three top nets"}
-            set lx [expr {$ux - 0.73 + ($k - 1) * 3.2}]
+            set lx [expr {$ux - $e * 0.73 + ($k - 1) * 3.2}]
             via via4 $lx $uy
             lappend lane_units($c,$half,$k) $uy
         }
@@ -389,7 +396,13 @@ foreach line $array_map {
         }
         if {$b eq ""} continue
         set bx [expr {$left_edge - 2.0 - [lsearch -exact $bottom_nets $b] * 1.5}]
-        rect m2 $bx [expr {$ys - 0.18}] $array_x1 [expr {$ys + 0.18}]
+        set x_end $array_x1
+        if {$b ne "VSSA"} {
+            set last [lsearch -all -exact $row_nets $b]
+            set c [lindex $last end]
+            set x_end [expr {[lindex [unit_xy $c $r] 0] + [unit_side $c] * 6.25 + 0.3}]
+        }
+        rect m2 $bx [expr {$ys - 0.18}] $x_end [expr {$ys + 0.18}]
         via via2 $bx $ys
         lappend bus_top($b) $ys
         if {![info exists stripe($r,$b)]} {set stripe($r,$b) $ys}
@@ -398,9 +411,10 @@ foreach line $array_map {
     foreach code [split $line ""] {
         set b [lindex $unit_nets($code) 1]
         lassign [unit_xy $c $r] ux uy
+        set e [unit_side $c]
         set ys $stripe($r,$b)
-        rect m3 [expr {$ux + 6.12}] $ys [expr {$ux + 6.42}] [expr {$uy - 5.0}]
-        via via2 [expr {$ux + 6.25}] $ys
+        rect m3 [expr {$ux + $e * 6.12}] $ys [expr {$ux + $e * 6.42}] [expr {$uy - 5.0}]
+        via via2 [expr {$ux + $e * 6.25}] $ys
         incr c
     }
     incr r
@@ -435,7 +449,7 @@ foreach t $drop_nets {
                 set k [lsearch -exact $lane($c,$half) $t]
                 if {$k < 0} continue
                 lassign [unit_xy $c 0] ux uy
-                set lx [expr {$ux - 0.73 + ($k - 1) * 3.2}]
+                set lx [expr {$ux - [unit_side $c] * 0.73 + ($k - 1) * 3.2}]
                 set ys $lane_units($c,$half,$k)
                 if {$half eq "upper"} {
                     rect m5 [expr {$lx - 0.8}] [expr {[tcl::mathfunc::min {*}$ys] - 0.8}] [expr {$lx + 0.8}] [expr {$y + 0.8}]
