@@ -31,14 +31,23 @@ array set size {
 # name, size, nets (drain gate source bulk, or top bottom), finger multiplier
 set row {
     sxp     sx      {XP PH1E VOCM1 VSSA}        1
+    sxn     sx      {XN PH1E VOCM1 VSSA}        1
     sayp    say     {AP PH1E YP VSSA}           1
+    sayn    say     {AN PH1E YN VSSA}           1
     sbyp    sby     {BP PH1E YP VSSA}           1
+    sbyn    sby     {BN PH1E YN VSSA}           1
     sfxp    sfx     {FP PH2 XP VSSA}            1
+    sfxn    sfx     {FN PH2 XN VSSA}            1
     savp    sav     {AP PH2E VY VSSA}           1
+    savn    sav     {AN PH2E VY VSSA}           1
     sbvp    sbv     {BP PH2E VY VSSA}           1
+    sbvn    sbv     {BN PH2E VY VSSA}           1
     rfp     rf      {FP RST OUTP VSSA}          1
+    rfn     rf      {FN RST OUTN VSSA}          1
     rxp     rx      {XP RST VOCM1 VSSA}         1
+    rxn     rx      {XN RST VOCM1 VSSA}         1
     ryp     ry      {YP RST VY VSSA}            1
+    ryn     ry      {YN RST VY VSSA}            1
     rpo1    rout    {RPO PH1 VOCM1 VSSA}        1
     rpo2    rout    {RPO PH2 OUTP VSSA}         1
     rpi1n   rinn    {RPI PH1 VBN VSSA}          1
@@ -69,15 +78,6 @@ set row {
     rni1n   rinn    {RNI PH1 VBN VSSA}          1
     rno2    rout    {RNO PH2 OUTN VSSA}         1
     rno1    rout    {RNO PH1 VOCM1 VSSA}        1
-    ryn     ry      {YN RST VY VSSA}            1
-    rxn     rx      {XN RST VOCM1 VSSA}         1
-    rfn     rf      {FN RST OUTN VSSA}          1
-    sbvn    sbv     {BN PH2E VY VSSA}           1
-    savn    sav     {AN PH2E VY VSSA}           1
-    sfxn    sfx     {FN PH2 XN VSSA}            1
-    sbyn    sby     {BN PH1E YN VSSA}           1
-    sayn    say     {AN PH1E YN VSSA}           1
-    sxn     sx      {XN PH1E VOCM1 VSSA}        1
 }
 
 # CAPACITOR ARRAY
@@ -85,14 +85,14 @@ set row {
 # I is C_in, F is C_F, H is C_H, A is C_A and B is C_B.
 set array_map {
     DDDDDDDDDDDDDDDDD
-    DfFfFfhiAIHFfFfFD
-    DfFfFfhiBIHFfFfFD
-    DfFfFfbiFIBFfFfFD
-    DfFfFfbbFBBFfFfFD
-    DFfFfFBBfbbfFfFfD
-    DFfFfFBIfibfFfFfD
-    DFfFfFHIbihfFfFfD
-    DFfFfFHIaihfFfFfD
+    DFFffFhiAIHfFFffD
+    DFFffFhiBIHfFFffD
+    DFFffFbiFIBfFFffD
+    DFFffFbbFBBfFFffD
+    DffFFfBBfbbFffFFD
+    DffFFfBIfibFffFFD
+    DffFFfHIbihFffFFD
+    DffFFfHIaihFffFFD
     DDDDDDDDDDDDDDDDD
 }
 array set unit_nets {
@@ -123,7 +123,7 @@ set margin 46.0
 set device_gap 2.5
 set unit_pitch_x 14.0
 set unit_pitch_y 17.0
-set bus_pitch 2.0
+set bus_pitch 2.6
 set drop_pitch 3.2
 
 # DRAWING HELPERS
@@ -322,9 +322,10 @@ set cols [string length [lindex $array_map 0]]
 set bottom_nets {OUTP AP XP VSSA XN AN OUTN}
 
 # Slots of the gap stripes from the plate down, and of the m4 buses in the zones above and below
-# the array. VSSA lines keep X, Y and F away from the nets that swing.
+# the array. VSSA lines keep X away from the nets that swing. F floats through PH1, so its buses
+# sit at the ends of the zones with only their own side's Y beside them: a shield would load it.
 set stripe_slots {VSSA OUTP VSSA XP {AP AN} XN VSSA OUTN VSSA}
-set zone_slots {FP VSSA FN VSSA YP VSSA YN VSSA BP VSSA BN VSSA TINP TINN TAP TAN}
+set zone_slots {FP YP VSSA BP VSSA TINP TINN TAP TAN VSSA BN VSSA YN FN}
 set drop_nets {}
 foreach t $zone_slots {
     if {[lsearch -exact $drop_nets $t] < 0} {lappend drop_nets $t}
@@ -339,10 +340,12 @@ proc unit_xy {c r} {
     return [list [expr {$array_x0 + $c * $unit_pitch_x}] [expr {$array_y0 + ($rows - 1 - $r) * $unit_pitch_y}]]
 }
 
-# Odd columns are mirrored, so that neighbours face top plate to top plate and bottom plate
-# to bottom plate. A top plate beside the other side's bottom plate would couple C_F across.
+# A unit's bottom-plate contact is on its right, or on its left when mirrored. Where a P column
+# meets an N column the two bottom plates face each other, because a top plate beside the other
+# side's plate or top plate would couple across into the floating C_F.
 proc unit_side {c} {
-    return [expr {$c % 2 ? -1 : 1}]
+    global cols
+    return [expr {(($c % 2) ^ ($c > $cols / 2)) ? -1 : 1}]
 }
 
 # lanes: m5 over each half column, at most three top nets each
