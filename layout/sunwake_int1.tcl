@@ -1,31 +1,29 @@
 # SIZES
 # kind, finger width, length and fingers of one instance
-array set size {
-    sx      {nfet 2 0.15 1}
-    say     {nfet 2 0.15 1}
-    sby     {nfet 4 0.15 1}
-    sfx     {nfet 6 0.15 1}
-    sav     {nfet 1 0.15 1}
-    sbv     {nfet 2 0.15 1}
-    rf      {nfet 2 0.15 1}
-    rx      {nfet 0.42 0.15 1}
-    ry      {nfet 0.42 0.15 1}
-    tail    {pfet 4 1 24}
-    pair    {pfet 15 1 4}
-    load    {nfet 25 4 10}
-    repsrc  {pfet 2 1 2}
-    repdio  {nfet 20.835 4 2}
-    rout    {nfet 0.5 0.15 1}
-    rinn    {nfet 0.5 0.15 1}
-    rinp    {pfet 1 0.15 1}
-    rsto    {nfet 2 0.15 1}
-    rstgn   {nfet 1 0.15 1}
-    rstgp   {pfet 2 0.15 1}
-    unit    {mim 11 11}
-    sense   {mim 22 22}
-    vbncap  {mim 11 11}
-    refresh {mim 11 11}
-}
+set size(sx)      {nfet 2 0.15 1}
+set size(say)     {nfet 2 0.15 1}
+set size(sby)     {nfet 4 0.15 1}
+set size(sfx)     {nfet 6 0.15 1}
+set size(sav)     {nfet 1 0.15 1}
+set size(sbv)     {nfet 2 0.15 1}
+set size(rf)      {nfet 2 0.15 1}
+set size(rx)      {nfet 0.42 0.15 1}
+set size(ry)      {nfet 0.42 0.15 1}
+set size(tail)    {pfet 4 1 24}           ;# the 24 bias units
+set size(pair)    {pfet 15 1 4}           ;# a quarter of a 120/1 side
+set size(load)    {nfet 25 4 10}          ;# a quarter of a 500/4 side
+set size(repsrc)  {pfet 2 1 2}            ;# one bias unit
+set size(repdio)  {nfet 20.835 4 2}       ;# a twelfth of a load
+set size(rout)    {nfet 0.5 0.15 1}
+set size(rinn)    {nfet 0.5 0.15 1}
+set size(rinp)    {pfet 1 0.15 1}
+set size(rsto)    {nfet 2 0.15 1}
+set size(rstgn)   {nfet 1 0.15 1}
+set size(rstgp)   {pfet 2 0.15 1}
+set size(unit)    {mim 11 11}             ;# 0.25 pF
+set size(sense)   {mim 22 22}
+set size(vbncap)  {mim 11 11}
+set size(refresh) {mim 11 11}
 
 # ROW OF DEVICES
 # name, size, nets (drain gate source bulk, or top bottom), finger multiplier
@@ -119,7 +117,6 @@ set ports {
 
 set track_top -3.0
 set track_pitch 1.0
-set margin 46.0
 set device_gap 2.5
 set unit_pitch_x 14.0
 set unit_pitch_y 17.0
@@ -171,12 +168,12 @@ proc track_y {net} {
     return [expr {$track_top - $k * $track_pitch}]
 }
 
-# m3 from a via2 at (x, y) down to the net's track
 proc reach {net x} {
     global reach
     lappend reach($net) $x
 }
 
+# m3 from a via2 at (x, y) down to the net's track
 proc stub {net x y} {
     reach $net $x
     set yt [track_y $net]
@@ -192,12 +189,13 @@ proc drop {x y} {
     return [expr {$y - 0.45}]
 }
 
-# Place a generated cell with its origin at (x, y), or at the origin when asked for its box.
+# a generated cell with its origin at (x, y)
 proc place {name celldef x y {orient 0}} {
     getcell $celldef $orient child 0 0 parent [um $x] [um $y]
     identify $name
 }
 
+# Generate a device and return its cell with its box in um about the origin.
 proc make_device {name kind w l nf} {
     box values 0 0 0 0
     if {$kind eq "mim"} {
@@ -316,7 +314,7 @@ foreach {name kind nets mult} $row {
 set row_end $cursor
 
 # CAPACITOR ARRAY PLACEMENT
-lassign [make_device tmp_unit mim {*}[lrange $size(unit) 1 2] 1] unit_def unit_box
+set unit_def [lindex [make_device tmp_unit mim {*}[lrange $size(unit) 1 2] 1] 0]
 set rows [llength $array_map]
 set cols [string length [lindex $array_map 0]]
 set bottom_nets {OUTP AP XP VSSA XN AN OUTN}
