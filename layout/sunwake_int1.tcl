@@ -120,7 +120,7 @@ set track_pitch 1.0
 set device_gap 2.5
 set unit_pitch_x 14.0
 set unit_pitch_y 17.0
-set bus_pitch 2.6
+set bus_pitch 2.2
 set drop_pitch 3.2
 
 # DRAWING HELPERS
@@ -320,14 +320,13 @@ set cols [string length [lindex $array_map 0]]
 set bottom_nets {OUTP AP XP VSSA XN AN OUTN}
 
 # Slots of the gap stripes from the plate down, and of the m4 buses in the zones above and below
-# the array. VSSA lines keep X away from the nets that swing. F floats through PH1, so its buses
-# sit at the ends of the zones with only their own side's Y beside them: a shield would load it.
+# the array. VSSA lines keep X and Y away from the nets that swing. F floats through PH1, when
+# any capacitance on it but C_F's own gives a transfer error, so its buses sit at the ends of the
+# zones with an empty slot (-) beside them.
 set stripe_slots {VSSA OUTP VSSA XP {AP AN} XN VSSA OUTN VSSA}
-set zone_slots {FP YP VSSA BP VSSA TINP TINN TAP TAN VSSA BN VSSA YN FN}
-set drop_nets {}
-foreach t $zone_slots {
-    if {[lsearch -exact $drop_nets $t] < 0} {lappend drop_nets $t}
-}
+set zone_slots {FP - VSSA YP VSSA BP VSSA TINP TINN TAP TAN VSSA BN VSSA YN VSSA - FN}
+set drop_slots {FP - VSSA TINP TINN TAP TAN BP BN YP YN - FN}
+set drop_nets [lsearch -all -inline -not -exact $drop_slots -]
 set zone_height [expr {[llength $zone_slots] * $bus_pitch}]
 set zone_bottom [expr {$row_top + 4.0}]
 set array_y0 [expr {$zone_bottom + $zone_height + 12.0}]
@@ -434,7 +433,7 @@ foreach b $bottom_nets {
 set zone_top [expr {[lindex [unit_xy 0 0] 1] + 8.0}]
 set drop_x0 [expr {$left_edge - 12.0}]
 foreach t $drop_nets {
-    set dxp [expr {$drop_x0 - [lsearch -exact $drop_nets $t] * $drop_pitch}]
+    set dxp [expr {$drop_x0 - [lsearch -exact $drop_slots $t] * $drop_pitch}]
     set yt [track_y $t]
     set ytop $yt
     set i 0
@@ -478,7 +477,7 @@ foreach t $drop_nets {
 
 # TRACKS AND PORTS
 # A track runs from its leftmost to its rightmost tap, and a port's from the left edge.
-set track_x0 [expr {$drop_x0 - [llength $drop_nets] * $drop_pitch - 1.0}]
+set track_x0 [expr {$drop_x0 - [llength $drop_slots] * $drop_pitch - 1.0}]
 set track_x1 [expr {$row_end + 1.0}]
 set spine_x [expr {$track_x0 + 0.4}]
 set k 0
