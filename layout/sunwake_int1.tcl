@@ -10,9 +10,9 @@ set size(rf)      {nfet 2 0.15 1}
 set size(rx)      {nfet 0.42 0.15 1}
 set size(ry)      {nfet 0.42 0.15 1}
 set size(tail)    {pfet 4 1 24}           ;# the 24 bias units
-set size(pair)    {pfet 15 1 4}           ;# a quarter of a 120/1 side
-set size(load)    {nfet 25 4 10}          ;# a quarter of a 500/4 side
-set size(repsrc)  {pfet 2 1 2}            ;# one bias unit
+set size(pair)    {pfet 30 1 2}           ;# a quarter of a 120/1 side
+set size(load)    {nfet 25 4 10}          ;# a quarter of a 500/4 side, fingers short for the 15 um tap rule
+set size(repsrc)  {pfet 4 1 1}            ;# one bias unit, in one finger as in the schematic
 set size(repdio)  {nfet 20.835 4 2}       ;# a twelfth of a load
 set size(rout)    {nfet 0.5 0.15 1}
 set size(rinn)    {nfet 0.5 0.15 1}
@@ -25,9 +25,11 @@ set size(sense)   {mim 22 22}
 set size(vbncap)  {mim 11 11}
 set size(refresh) {mim 11 11}
 
-# ROW OF DEVICES
+# ROWS OF DEVICES
 # name, size, nets (drain gate source bulk, or top bottom), finger multiplier
-set row {
+# The switches and the small capacitors sit above channel A, the amplifier's large devices below
+# it, with their own channel B underneath.
+set row_a {
     sxp     sx      {XP PH1E VOCM1 VSSA}        1
     sxn     sx      {XN PH1E VOCM1 VSSA}        1
     sayp    say     {AP PH1E YP VSSA}           1
@@ -55,18 +57,6 @@ set row {
     rstop   rsto    {OUTP RST VOCM1 VSSA}       1
     crp     refresh {RPO RPI}                   1
     csp     sense   {OUTP CMFB}                 1
-    loadp0  load    {OUTP CMFB VSSA VSSA}       1
-    loadn0  load    {OUTN CMFB VSSA VSSA}       2
-    loadp1  load    {OUTP CMFB VSSA VSSA}       1
-    repdio  repdio  {VBN VBN VSSA VSSA}         1
-    cvbn    vbncap  {VBN VSSA}                  1
-    rstgn   rstgn   {CMFB RST VBN VSSA}         1
-    rstgp   rstgp   {CMFB RSTB VBN VDDA}        1
-    repsrc  repsrc  {VBN VBP1 VDDA VDDA}        1
-    tail    tail    {TAIL VBP1 VDDA VDDA}       1
-    inp0    pair    {OUTN YN TAIL TAIL}         1
-    inn0    pair    {OUTP YP TAIL TAIL}         2
-    inp1    pair    {OUTN YN TAIL TAIL}         1
     csn     sense   {OUTN CMFB}                 1
     crn     refresh {RNO RNI}                   1
     rston   rsto    {OUTN RST VOCM1 VSSA}       1
@@ -76,6 +66,20 @@ set row {
     rni1n   rinn    {RNI PH1 VBN VSSA}          1
     rno2    rout    {RNO PH2 OUTN VSSA}         1
     rno1    rout    {RNO PH1 VOCM1 VSSA}        1
+    cvbn    vbncap  {VBN VSSA}                  1
+    rstgn   rstgn   {CMFB RST VBN VSSA}         1
+    rstgp   rstgp   {CMFB RSTB VBN VDDA}        1
+}
+set row_b {
+    loadp0  load    {OUTP CMFB VSSA VSSA}       1
+    loadn0  load    {OUTN CMFB VSSA VSSA}       2
+    loadp1  load    {OUTP CMFB VSSA VSSA}       1
+    repdio  repdio  {VBN VBN VSSA VSSA}         1
+    repsrc  repsrc  {VBN VBP1 VDDA VDDA}        1
+    tail    tail    {TAIL VBP1 VDDA VDDA}       1
+    inp0    pair    {OUTN YN TAIL TAIL}         1
+    inn0    pair    {OUTP YP TAIL TAIL}         2
+    inp1    pair    {OUTN YN TAIL TAIL}         1
 }
 
 # CAPACITOR ARRAY
@@ -104,18 +108,23 @@ array set unit_nets {
 
 # CHANNEL TRACKS
 # A VSSA entry after the first is a shield line between nets that must not couple.
-set tracks {
+set tracks(a) {
     VDDA VSSA TAIL VBP1 VBN CMFB RPO RPI RNO RNI
     PH1 PH1B PH2 PH2B RST RSTB PH1E PH1EB PH2E PH2EB VOCM1 VY
     VSSA OUTP VSSA OUTN VSSA YP VSSA YN VSSA XP VSSA XN VSSA FP VSSA FN
     VSSA AP VSSA AN VSSA BP VSSA BN VSSA TINP TINN TAP TAN
 }
+set tracks(b) {
+    VDDA VSSA TAIL VBP1 VBN CMFB VSSA OUTP VSSA OUTN VSSA YP VSSA YN
+}
+# m3 links from channel B up to channel A, beyond the ends of the rows
+set links {VDDA VBP1 VBN CMFB OUTP VSSA OUTN VSSA YP VSSA YN}
 set ports {
     TINP TINN TAP TAN OUTP OUTN PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB
     RST RSTB VOCM1 VY VBP1 VDDA VSSA
 }
 
-set track_top -3.0
+set track_top(a) -3.0
 set track_pitch 1.0
 set device_gap 2.5
 set unit_pitch_x 14.0
@@ -161,16 +170,18 @@ proc paint_vias {} {
     }
 }
 
-proc track_y {net} {
-    global tracks track_top track_pitch
-    set k [lsearch -exact $tracks $net]
-    if {$k < 0} {error "no track for $net"}
-    return [expr {$track_top - $k * $track_pitch}]
+# on the channel that is being wired, unless another is named
+proc track_y {net {ch ""}} {
+    global tracks track_top track_pitch channel
+    if {$ch eq ""} {set ch $channel}
+    set k [lsearch -exact $tracks($ch) $net]
+    if {$k < 0} {error "no track for $net in channel $ch"}
+    return [expr {$track_top($ch) - $k * $track_pitch}]
 }
 
 proc reach {net x} {
-    global reach
-    lappend reach($net) $x
+    global reach channel
+    lappend reach($channel,$net) $x
 }
 
 # m3 from a via2 at (x, y) down to the net's track
@@ -229,12 +240,13 @@ proc wire_mos {kind w l nf ox oy bbox nets} {
     set yg [expr {$diff_bot - $gate_gap}]
     set rb [expr {$oy + [lindex $bbox 1] + $ring_in}]
 
-    if {$dx < 1.0} {
-        # Columns too close for two m3 stubs: jog out on m1 past the guard ring.
+    if {$nf == 1} {
+        # Jog out on m1 past the guard ring, where the gate and bulk stubs leave room.
         set jy [expr {$diff_bot + 0.15}]
+        set ring_half [expr {-[lindex $bbox 0] - $ring_in}]
         foreach side {-1 1} net [list $nd $ns] {
-            set xc [expr {$ox + $side * 0.22}]
-            set xj [expr {$ox + $side * 1.425}]
+            set xc [expr {$ox + $side * $dx / 2.0}]
+            set xj [expr {$ox + $side * ($ring_half + 0.55)}]
             rect m1 $xc $diff_bot $xj [expr {$diff_bot + 0.3}]
             stub $net $xj [drop $xj $jy]
         }
@@ -285,33 +297,60 @@ file mkdir build/layout
 load sunwake_int1
 box values 0 0 0 0
 
-set cursor 0.0
-set row_top 0.0
+# Place a row with the bottoms of its devices at base, wired to the current channel; returns
+# the end and the top of the row.
+proc place_row {row base} {
+    global size made device_gap
+    set cursor 0.0
+    set top $base
+    foreach {name kind nets mult} $row {
+        lassign [concat $size($kind) 1] type w l nf
+        set nf [expr {$nf * $mult}]
+        set key "$type/$w/$l/$nf"
+        if {![info exists made($key)]} {
+            set made($key) [make_device tmp_$name $type $w $l $nf]
+        }
+        lassign $made($key) celldef bbox
+        lassign $bbox bx0 by0 bx1 by1
+        set ox [expr {$cursor - $bx0}]
+        set oy [expr {$base - $by0}]
+        if {$type eq "mim"} {
+            set oy [expr {$oy + 2.0}]
+        }
+        place $name $celldef $ox $oy
+        if {$type eq "mim"} {
+            wire_mim $w $l $ox $oy $nets
+        } else {
+            wire_mos $type $w $l $nf $ox $oy $bbox $nets
+        }
+        set cursor [expr {$ox + $bx1 + $device_gap}]
+        set top [expr {max($top, $oy + $by1)}]
+    }
+    return [list $cursor $top]
+}
+
+# Row B hangs below channel A by its tallest device, found from the generated cells.
 array set made {}
-foreach {name kind nets mult} $row {
+set channel a
+lassign [place_row $row_a 0.0] row_a_end row_top
+set row_b_height 0.0
+foreach {name kind nets mult} $row_b {
     lassign [concat $size($kind) 1] type w l nf
     set nf [expr {$nf * $mult}]
     set key "$type/$w/$l/$nf"
     if {![info exists made($key)]} {
         set made($key) [make_device tmp_$name $type $w $l $nf]
     }
-    lassign $made($key) celldef bbox
-    lassign $bbox bx0 by0 bx1 by1
-    set ox [expr {$cursor - $bx0}]
-    set oy [expr {-$by0}]
-    if {$type eq "mim"} {
-        set oy [expr {$oy + 2.0}]
-    }
-    place $name $celldef $ox $oy
-    if {$type eq "mim"} {
-        wire_mim $w $l $ox $oy $nets
-    } else {
-        wire_mos $type $w $l $nf $ox $oy $bbox $nets
-    }
-    set cursor [expr {$ox + $bx1 + $device_gap}]
-    set row_top [expr {max($row_top, $oy + $by1)}]
+    lassign [lindex $made($key) 1] bx0 by0 bx1 by1
+    set row_b_height [expr {max($row_b_height, $by1 - $by0)}]
 }
-set row_end $cursor
+set channel_a_bottom [expr {$track_top(a) - [llength $tracks(a)] * $track_pitch}]
+set row_b_base [expr {$channel_a_bottom - 3.0 - $row_b_height}]
+set track_top(b) [expr {$row_b_base - 3.0}]
+set channel b
+lassign [place_row $row_b $row_b_base] row_b_end row_b_top
+set channel a
+set row_end [expr {max($row_a_end, $row_b_end)}]
 
 # CAPACITOR ARRAY PLACEMENT
 set unit_def [lindex [make_device tmp_unit mim {*}[lrange $size(unit) 1 2] 1] 0]
@@ -478,26 +517,42 @@ foreach t $drop_nets {
 # TRACKS AND PORTS
 # A track runs from its leftmost to its rightmost tap, and a port's from the left edge.
 set track_x0 [expr {$drop_x0 - [llength $drop_slots] * $drop_pitch - 1.0}]
-set track_x1 [expr {$row_end + 1.0}]
-set spine_x [expr {$track_x0 + 0.4}]
+set link_x0 [expr {$row_end + 1.0}]
 set k 0
-foreach net $tracks {
-    set yt [expr {$track_top - $k * $track_pitch}]
-    if {$net eq "VSSA"} {
-        lassign [list $track_x0 $track_x1] x0 x1
-        via via2 $spine_x $yt
-        set spine_bottom $yt
-    } elseif {![info exists reach($net)]} {
-        lassign [list $track_x0 [expr {$track_x0 + 2.0}]] x0 x1
-    } else {
-        set x0 [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.3}]
-        set x1 [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.3}]
-        if {[lsearch -exact $ports $net] >= 0} {set x0 $track_x0}
+foreach net $links {
+    set lx [expr {$link_x0 + $k * 1.0}]
+    foreach ch {a b} {
+        set channel $ch
+        reach $net $lx
+        via via2 $lx [track_y $net]
     }
-    rect m2 $x0 [expr {$yt - 0.25}] $x1 [expr {$yt + 0.25}]
+    rect m3 [expr {$lx - 0.15}] [track_y $net b] [expr {$lx + 0.15}] [track_y $net a]
     incr k
 }
-rect m3 [expr {$spine_x - 0.15}] $spine_bottom [expr {$spine_x + 0.15}] [track_y VSSA]
+set track_x1 [expr {$link_x0 + $k * 1.0}]
+foreach ch {a b} {
+    set x_left($ch) [expr {$ch eq "a" ? $track_x0 : -2.0}]
+    set spine_x [expr {$x_left($ch) + 0.4}]
+    set k 0
+    foreach net $tracks($ch) {
+        set yt [expr {$track_top($ch) - $k * $track_pitch}]
+        if {$net eq "VSSA"} {
+            lassign [list $x_left($ch) $track_x1] x0 x1
+            via via2 $spine_x $yt
+            set spine_bottom $yt
+        } elseif {![info exists reach($ch,$net)]} {
+            lassign [list $x_left($ch) [expr {$x_left($ch) + 2.0}]] x0 x1
+        } else {
+            set x0 [expr {[tcl::mathfunc::min {*}$reach($ch,$net)] - 0.3}]
+            set x1 [expr {[tcl::mathfunc::max {*}$reach($ch,$net)] + 0.3}]
+            if {$ch eq "a" && [lsearch -exact $ports $net] >= 0} {set x0 $track_x0}
+        }
+        rect m2 $x0 [expr {$yt - 0.25}] $x1 [expr {$yt + 0.25}]
+        incr k
+    }
+    rect m3 [expr {$spine_x - 0.15}] $spine_bottom [expr {$spine_x + 0.15}] [track_y VSSA $ch]
+}
+set channel a
 paint_vias
 foreach net $ports {
     set yt [track_y $net]
