@@ -87,14 +87,14 @@ set row_b {
 # I is C_in, F is C_F, H is C_H, A is C_A and B is C_B.
 set array_map {
     DDDDDDDDDDDDDDDDD
-    DFFffFhiAIHfFFffD
+    DFFffFhbABHfFFffD
     DFFffFhiBIHfFFffD
     DFFffFbiFIBfFFffD
-    DFFffFbbFBBfFFffD
-    DffFFfBBfbbFffFFD
+    DFFffFbiFIBfFFffD
+    DffFFfBIfibFffFFD
     DffFFfBIfibFffFFD
     DffFFfHIbihFffFFD
-    DffFFfHIaihFffFFD
+    DffFFfHBabhFffFFD
     DDDDDDDDDDDDDDDDD
 }
 array set unit_nets {
@@ -128,7 +128,7 @@ set track_top(a) -3.0
 set track_pitch 1.0
 set device_gap 2.5
 set unit_pitch_x 14.0
-set unit_pitch_y 17.0
+set unit_pitch_y 17.5
 set bus_pitch 2.2
 set drop_pitch 3.2
 
@@ -362,10 +362,11 @@ set bottom_nets {OUTP AP XP VSSA XN AN OUTN}
 # the array. VSSA lines keep X and Y away from the nets that swing. F floats through PH1, when
 # any capacitance on it but C_F's own gives a transfer error, so its buses sit at the ends of the
 # zones with an empty slot (-) beside them.
-set stripe_slots {VSSA OUTP VSSA XP {AP AN} XN VSSA OUTN VSSA}
+set stripe_slots {VSSA OUTP {AP AN} VSSA XP VSSA XN VSSA OUTN VSSA}
 set zone_slots {FP - VSSA YP VSSA BP VSSA TINP TINN TAP TAN VSSA BN VSSA YN VSSA - FN}
-set drop_slots {FP - VSSA TINP TINN TAP TAN BP BN YP YN - FN}
-set drop_nets [lsearch -all -inline -not -exact $drop_slots -]
+# The drops run side by side the height of the core, so a VSSA line (S) parts each pair.
+set drop_slots {FP - VSSA S TINP S TINN S TAP S TAN S BP S BN S YP S YN - FN}
+set drop_nets [lsearch -all -inline -not -regexp $drop_slots {^[-S]$}]
 set zone_height [expr {[llength $zone_slots] * $bus_pitch}]
 set zone_bottom [expr {$row_top + 4.0}]
 set array_y0 [expr {$zone_bottom + $zone_height + 12.0}]
@@ -427,7 +428,7 @@ foreach line $array_map {
     lassign [unit_xy 0 $r] ux uy
     set s 0
     foreach slot $stripe_slots {
-        set ys [expr {$uy - 6.3 - $s * 0.55}]
+        set ys [expr {$uy - 6.3 - $s * 0.52}]
         incr s
         set b ""
         foreach n $slot {
@@ -468,6 +469,18 @@ foreach b $bottom_nets {
     via via2 $bx [track_y $b]
 }
 
+# m5 from ytop down to the net's track in channel A
+proc land {net x ytop} {
+    set yt [track_y $net]
+    rect m5 [expr {$x - 0.8}] [expr {$yt + 0.7}] [expr {$x + 0.8}] [expr {$ytop + 0.8}]
+    via via4 $x [expr {$yt + 1.5}]
+    rect m4 [expr {$x - 0.2}] [expr {$yt + 0.3}] [expr {$x + 0.2}] [expr {$yt + 1.5}]
+    via via3 $x [expr {$yt + 0.55}]
+    rect m3 [expr {$x - 0.16}] $yt [expr {$x + 0.16}] [expr {$yt + 0.55}]
+    via via2 $x $yt
+    reach $net $x
+}
+
 # top-plate zones: m4 buses above and below the array, m5 drops down the left margin
 set zone_top [expr {[lindex [unit_xy 0 0] 1] + 8.0}]
 set drop_x0 [expr {$left_edge - 12.0}]
@@ -505,13 +518,11 @@ foreach t $drop_nets {
             }
         }
     }
-    rect m5 [expr {$dxp - 0.8}] [expr {$yt + 0.7}] [expr {$dxp + 0.8}] [expr {$ytop + 0.8}]
-    via via4 $dxp [expr {$yt + 1.5}]
-    rect m4 [expr {$dxp - 0.2}] [expr {$yt + 0.3}] [expr {$dxp + 0.2}] [expr {$yt + 1.5}]
-    via via3 $dxp [expr {$yt + 0.55}]
-    rect m3 [expr {$dxp - 0.16}] $yt [expr {$dxp + 0.16}] [expr {$yt + 0.55}]
-    via via2 $dxp $yt
-    reach $t $dxp
+    land $t $dxp $ytop
+}
+set zone_end [expr {$zone_top + [llength $zone_slots] * $bus_pitch}]
+foreach i [lsearch -all -exact $drop_slots S] {
+    land VSSA [expr {$drop_x0 - $i * $drop_pitch}] $zone_end
 }
 
 # TRACKS AND PORTS
