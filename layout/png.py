@@ -23,11 +23,14 @@ LAYERS = [
 ]
 
 
-def render(gds, png, width, height):
+def render(gds, png, width):
     layout = db.Layout()
     layout.read(gds)
-    if layout.top_cell() is None:
+    top = layout.top_cell()
+    if top is None:
         raise SystemExit(f"{gds}: no top cell")
+    box = top.dbbox()
+    height = max(1, round(width * box.height() / box.width()))
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -51,10 +54,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=1200)
-    parser.add_argument("--height", type=int, default=600)
+    parser.add_argument("--width", type=int, default=800, help="pixels; the height follows the layout")
     args = parser.parse_args(argv)
-    render(args.gds, args.png, args.width, args.height)
+    render(args.gds, args.png, args.width)
 
 
 if __name__ == "__main__":
