@@ -128,7 +128,7 @@ set track_top(a) -3.0
 set track_pitch 1.0
 set device_gap 2.5
 set unit_pitch_x 14.0
-set unit_pitch_y 18.0
+set unit_pitch_y 17.5
 set bus_pitch 2.2
 set drop_pitch 3.2
 
@@ -362,7 +362,7 @@ set bottom_nets {OUTP AP XP VSSA XN AN OUTN}
 # the array. VSSA lines keep X and Y away from the nets that swing. F floats through PH1, when
 # any capacitance on it but C_F's own gives a transfer error, so its buses sit at the ends of the
 # zones with an empty slot (-) beside them.
-set stripe_slots {VSSA OUTP VSSA {AP AN} VSSA XP VSSA XN VSSA OUTN VSSA}
+set stripe_slots {VSSA OUTP {AP AN} VSSA XP VSSA XN VSSA OUTN VSSA}
 set zone_slots {FP - VSSA YP VSSA BP VSSA TINP TINN TAP TAN VSSA BN VSSA YN VSSA - FN}
 # The drops run side by side the height of the core, so a VSSA line (S) parts each pair.
 set drop_slots {FP - VSSA S TINP S TINN S TAP S TAN S BP S BN S YP S YN - FN}
