@@ -88,20 +88,7 @@ iinj2n 0 xint2.gna dc 0 ac 0
 .control
 set num_threads=1
 op
-let v1cm = (v(v1p) + v(v1n)) / 2
-let v2cm = (v(v2p) + v(v2n)) / 2
-echo operating point v1 cm $&v1cm v2 cm $&v2cm
-
-* BIAS CHECK
-* A unit carries 3.6 to 6.7 uA on VBP1 and 0.8 to 1.8 uA on VBP2 over the corners.
-let int1_unit_ua = i(eunit1) * 1e6
-let int2_unit_ua = i(eunit2) * 1e6
-if int1_unit_ua < 2.5 | int1_unit_ua > 10 | int2_unit_ua < 0.5 | int2_unit_ua > 2.5
-  echo bias units $&int1_unit_ua and $&int2_unit_ua uA, the bias did not start, no figures printed
-  quit
-end
-echo int1_unit_ua = $&int1_unit_ua
-echo int2_unit_ua = $&int2_unit_ua
+write pm_int_op.raw i(eunit1) i(eunit2)
 
 * VOLTAGE INJECTION
 alter @v.xint1.vloopp[acmag] = 1
@@ -125,46 +112,17 @@ alter @iinj2n[acmag] = 1
 alter @iinj2n[acphase] = 180
 ac dec 40 10k 2g
 
-* LOOP GAINS
+* LOOP PROBES
 * Each loop is probed by itself: the two integrators share no differential path in PH2.
-let va = ac1.v(xint1.ypa)
-let ia = ac1.i(v.xint1.vloopp)
-let vb = ac2.v(xint1.ypa)
-let ib = ac2.i(v.xint1.vloopp)
-let loop1 = -1 / (1 - 1 / (2 * (ia * vb - va * ib) + va + ib))
-let va = ac1.v(xint2.gpa)
-let ia = ac1.i(v.xint2.vloopp)
-let vb = ac2.v(xint2.gpa)
-let ib = ac2.i(v.xint2.vloopp)
-let loop2 = -1 / (1 - 1 / (2 * (ia * vb - va * ib) + va + ib))
-setplot ac2
-let gain1 = db(loop1)
-let phase1 = 180 / pi * cph(loop1)
-let gain2 = db(loop2)
-let phase2 = 180 / pi * cph(loop2)
-
-let ugf1 = -1
-let ugf2 = -1
-let ph1 = 1e9
-let ph2 = 1e9
-meas ac ugf1 when gain1=0 fall=1
-meas ac ph1 find phase1 when gain1=0 fall=1
-meas ac ugf2 when gain2=0 fall=1
-meas ac ph2 find phase2 when gain2=0 fall=1
-meas ac dc1 find gain1 at=10k
-meas ac dc2 find gain2 at=10k
-if ugf1 < 0 | ugf2 < 0 | ph1 = 1e9 | ph2 = 1e9
-  echo a crossover was not found, no figures printed
-else
-  let int1_deg = 180 + ph1
-  let int2_deg = 180 + ph2
-  let ugf1_mhz = ugf1 / 1e6
-  let ugf2_mhz = ugf2 / 1e6
-  echo int1_deg = $&int1_deg
-  echo int2_deg = $&int2_deg
-  echo int1_ugf_mhz = $&ugf1_mhz
-  echo int2_ugf_mhz = $&ugf2_mhz
-end
+let int1_va = ac1.v(xint1.ypa)
+let int1_ia = ac1.i(v.xint1.vloopp)
+let int1_vb = ac2.v(xint1.ypa)
+let int1_ib = ac2.i(v.xint1.vloopp)
+let int2_va = ac1.v(xint2.gpa)
+let int2_ia = ac1.i(v.xint2.vloopp)
+let int2_vb = ac2.v(xint2.gpa)
+let int2_ib = ac2.i(v.xint2.vloopp)
+write pm_int_ac.raw int1_va int1_ia int1_vb int1_ib int2_va int2_ia int2_vb int2_ib
 .endc
 
 * REFERENCE BUFFERS
@@ -236,18 +194,7 @@ ibuf_ph2_3 0 xbuf_ph2.xbuf3.fba dc 0 ac 0
 .control
 set num_threads=1
 op
-
-* BIAS RUNNING
-* A core stuck off gives no margin. Each copy's unit current must lie within 0.6 to 1.5 times 5 uA.
-let buf_unit_ph1 = i(vbuf_unit1) / 5e-6
-let buf_unit_ph2 = i(vbuf_unit2) / 5e-6
-let buf_running = 0
-if buf_unit_ph1 > 0.6 and buf_unit_ph1 < 1.5 and buf_unit_ph2 > 0.6 and buf_unit_ph2 < 1.5
-  let buf_running = 1
-end
-let buf_ibias_ua = i(vbuf_unit1) * 1e6
-echo buffer_ibias_ua = $&buf_ibias_ua
-set buf_started = $&buf_running
+write pm_buffer_op.raw i(vbuf_unit1) i(vbuf_unit2)
 
 * VOLTAGE INJECTION
 alter @v.xbuf_ph1.xbuf1.vloop[acmag] = 1
@@ -274,148 +221,34 @@ alter @ibuf_ph2_2[acmag] = 1
 alter @ibuf_ph2_3[acmag] = 1
 ac dec 40 10 1g
 
-* LOOP GAINS
-* A failed meas keeps its old value, so each crossover starts at a marker. The probe formula
-* gives a negative-feedback loop a phase near 0 at 10 Hz, which is checked as well.
-let buf_valid = 1
-
-let buf_va = {$buf_plot_a}.v(xbuf_ph1.xbuf1.fba)
-let buf_ia = {$buf_plot_a}.i(v.xbuf_ph1.xbuf1.vloop)
-let buf_vb = v(xbuf_ph1.xbuf1.fba)
-let buf_ib = i(v.xbuf_ph1.xbuf1.vloop)
-let buf_loop = -1 / (1 - 1 / (2 * (buf_ia * buf_vb - buf_va * buf_ib) + buf_va + buf_ib))
-let buf_gain = db(buf_loop)
-let buf_phase = 180 / pi * cph(buf_loop)
-let buf_ugf = -1
-let buf_crossing = 1e9
-meas ac buf_ugf when buf_gain=0 fall=1
-meas ac buf_crossing find buf_phase when buf_gain=0 fall=1
-if buf_ugf < 0 | buf_crossing = 1e9 | abs(buf_phase[0]) > 30
-  let buf_valid = 0
-end
-let buf_deg_ph1_vocm1 = 180 + buf_crossing
-let buf_ugf_ph1_vocm1 = buf_ugf / 1e6
-
-let buf_va = {$buf_plot_a}.v(xbuf_ph1.xbuf2.fba)
-let buf_ia = {$buf_plot_a}.i(v.xbuf_ph1.xbuf2.vloop)
-let buf_vb = v(xbuf_ph1.xbuf2.fba)
-let buf_ib = i(v.xbuf_ph1.xbuf2.vloop)
-let buf_loop = -1 / (1 - 1 / (2 * (buf_ia * buf_vb - buf_va * buf_ib) + buf_va + buf_ib))
-let buf_gain = db(buf_loop)
-let buf_phase = 180 / pi * cph(buf_loop)
-let buf_ugf = -1
-let buf_crossing = 1e9
-meas ac buf_ugf when buf_gain=0 fall=1
-meas ac buf_crossing find buf_phase when buf_gain=0 fall=1
-if buf_ugf < 0 | buf_crossing = 1e9 | abs(buf_phase[0]) > 30
-  let buf_valid = 0
-end
-let buf_deg_ph1_vocm2 = 180 + buf_crossing
-let buf_ugf_ph1_vocm2 = buf_ugf / 1e6
-
-let buf_va = {$buf_plot_a}.v(xbuf_ph1.xbuf3.fba)
-let buf_ia = {$buf_plot_a}.i(v.xbuf_ph1.xbuf3.vloop)
-let buf_vb = v(xbuf_ph1.xbuf3.fba)
-let buf_ib = i(v.xbuf_ph1.xbuf3.vloop)
-let buf_loop = -1 / (1 - 1 / (2 * (buf_ia * buf_vb - buf_va * buf_ib) + buf_va + buf_ib))
-let buf_gain = db(buf_loop)
-let buf_phase = 180 / pi * cph(buf_loop)
-let buf_ugf = -1
-let buf_crossing = 1e9
-meas ac buf_ugf when buf_gain=0 fall=1
-meas ac buf_crossing find buf_phase when buf_gain=0 fall=1
-if buf_ugf < 0 | buf_crossing = 1e9 | abs(buf_phase[0]) > 30
-  let buf_valid = 0
-end
-let buf_deg_ph1_vy = 180 + buf_crossing
-let buf_ugf_ph1_vy = buf_ugf / 1e6
-
-let buf_va = {$buf_plot_a}.v(xbuf_ph2.xbuf1.fba)
-let buf_ia = {$buf_plot_a}.i(v.xbuf_ph2.xbuf1.vloop)
-let buf_vb = v(xbuf_ph2.xbuf1.fba)
-let buf_ib = i(v.xbuf_ph2.xbuf1.vloop)
-let buf_loop = -1 / (1 - 1 / (2 * (buf_ia * buf_vb - buf_va * buf_ib) + buf_va + buf_ib))
-let buf_gain = db(buf_loop)
-let buf_phase = 180 / pi * cph(buf_loop)
-let buf_ugf = -1
-let buf_crossing = 1e9
-meas ac buf_ugf when buf_gain=0 fall=1
-meas ac buf_crossing find buf_phase when buf_gain=0 fall=1
-if buf_ugf < 0 | buf_crossing = 1e9 | abs(buf_phase[0]) > 30
-  let buf_valid = 0
-end
-let buf_deg_ph2_vocm1 = 180 + buf_crossing
-let buf_ugf_ph2_vocm1 = buf_ugf / 1e6
-
-let buf_va = {$buf_plot_a}.v(xbuf_ph2.xbuf2.fba)
-let buf_ia = {$buf_plot_a}.i(v.xbuf_ph2.xbuf2.vloop)
-let buf_vb = v(xbuf_ph2.xbuf2.fba)
-let buf_ib = i(v.xbuf_ph2.xbuf2.vloop)
-let buf_loop = -1 / (1 - 1 / (2 * (buf_ia * buf_vb - buf_va * buf_ib) + buf_va + buf_ib))
-let buf_gain = db(buf_loop)
-let buf_phase = 180 / pi * cph(buf_loop)
-let buf_ugf = -1
-let buf_crossing = 1e9
-meas ac buf_ugf when buf_gain=0 fall=1
-meas ac buf_crossing find buf_phase when buf_gain=0 fall=1
-if buf_ugf < 0 | buf_crossing = 1e9 | abs(buf_phase[0]) > 30
-  let buf_valid = 0
-end
-let buf_deg_ph2_vocm2 = 180 + buf_crossing
-let buf_ugf_ph2_vocm2 = buf_ugf / 1e6
-
-let buf_va = {$buf_plot_a}.v(xbuf_ph2.xbuf3.fba)
-let buf_ia = {$buf_plot_a}.i(v.xbuf_ph2.xbuf3.vloop)
-let buf_vb = v(xbuf_ph2.xbuf3.fba)
-let buf_ib = i(v.xbuf_ph2.xbuf3.vloop)
-let buf_loop = -1 / (1 - 1 / (2 * (buf_ia * buf_vb - buf_va * buf_ib) + buf_va + buf_ib))
-let buf_gain = db(buf_loop)
-let buf_phase = 180 / pi * cph(buf_loop)
-let buf_ugf = -1
-let buf_crossing = 1e9
-meas ac buf_ugf when buf_gain=0 fall=1
-meas ac buf_crossing find buf_phase when buf_gain=0 fall=1
-if buf_ugf < 0 | buf_crossing = 1e9 | abs(buf_phase[0]) > 30
-  let buf_valid = 0
-end
-let buf_deg_ph2_vy = 180 + buf_crossing
-let buf_ugf_ph2_vy = buf_ugf / 1e6
-
-* REPORT
-* Each buffer's figure is the worse of its two phase loads.
-if $buf_started = 0
-  echo the bias core did not start, no buffer figures printed
-else
-  if buf_valid = 0
-    echo a buffer loop had no crossover or no negative feedback, no buffer figures printed
-  else
-    let buffer_vocm1_deg = buf_deg_ph1_vocm1
-    let buffer_vocm1_ugf_mhz = buf_ugf_ph1_vocm1
-    if buf_deg_ph2_vocm1 < buf_deg_ph1_vocm1
-      let buffer_vocm1_deg = buf_deg_ph2_vocm1
-      let buffer_vocm1_ugf_mhz = buf_ugf_ph2_vocm1
-    end
-    let buffer_vocm2_deg = buf_deg_ph1_vocm2
-    let buffer_vocm2_ugf_mhz = buf_ugf_ph1_vocm2
-    if buf_deg_ph2_vocm2 < buf_deg_ph1_vocm2
-      let buffer_vocm2_deg = buf_deg_ph2_vocm2
-      let buffer_vocm2_ugf_mhz = buf_ugf_ph2_vocm2
-    end
-    let buffer_vy_deg = buf_deg_ph1_vy
-    let buffer_vy_ugf_mhz = buf_ugf_ph1_vy
-    if buf_deg_ph2_vy < buf_deg_ph1_vy
-      let buffer_vy_deg = buf_deg_ph2_vy
-      let buffer_vy_ugf_mhz = buf_ugf_ph2_vy
-    end
-    let buffer_deg = min(buffer_vocm1_deg, min(buffer_vocm2_deg, buffer_vy_deg))
-    echo buffer_deg = $&buffer_deg
-    echo buffer_vocm1_deg = $&buffer_vocm1_deg
-    echo buffer_vocm1_ugf_mhz = $&buffer_vocm1_ugf_mhz
-    echo buffer_vocm2_deg = $&buffer_vocm2_deg
-    echo buffer_vocm2_ugf_mhz = $&buffer_vocm2_ugf_mhz
-    echo buffer_vy_deg = $&buffer_vy_deg
-    echo buffer_vy_ugf_mhz = $&buffer_vy_ugf_mhz
-  end
-end
+* LOOP PROBES
+let ph1_vocm1_va = {$buf_plot_a}.v(xbuf_ph1.xbuf1.fba)
+let ph1_vocm1_ia = {$buf_plot_a}.i(v.xbuf_ph1.xbuf1.vloop)
+let ph1_vocm1_vb = v(xbuf_ph1.xbuf1.fba)
+let ph1_vocm1_ib = i(v.xbuf_ph1.xbuf1.vloop)
+let ph1_vocm2_va = {$buf_plot_a}.v(xbuf_ph1.xbuf2.fba)
+let ph1_vocm2_ia = {$buf_plot_a}.i(v.xbuf_ph1.xbuf2.vloop)
+let ph1_vocm2_vb = v(xbuf_ph1.xbuf2.fba)
+let ph1_vocm2_ib = i(v.xbuf_ph1.xbuf2.vloop)
+let ph1_vy_va = {$buf_plot_a}.v(xbuf_ph1.xbuf3.fba)
+let ph1_vy_ia = {$buf_plot_a}.i(v.xbuf_ph1.xbuf3.vloop)
+let ph1_vy_vb = v(xbuf_ph1.xbuf3.fba)
+let ph1_vy_ib = i(v.xbuf_ph1.xbuf3.vloop)
+let ph2_vocm1_va = {$buf_plot_a}.v(xbuf_ph2.xbuf1.fba)
+let ph2_vocm1_ia = {$buf_plot_a}.i(v.xbuf_ph2.xbuf1.vloop)
+let ph2_vocm1_vb = v(xbuf_ph2.xbuf1.fba)
+let ph2_vocm1_ib = i(v.xbuf_ph2.xbuf1.vloop)
+let ph2_vocm2_va = {$buf_plot_a}.v(xbuf_ph2.xbuf2.fba)
+let ph2_vocm2_ia = {$buf_plot_a}.i(v.xbuf_ph2.xbuf2.vloop)
+let ph2_vocm2_vb = v(xbuf_ph2.xbuf2.fba)
+let ph2_vocm2_ib = i(v.xbuf_ph2.xbuf2.vloop)
+let ph2_vy_va = {$buf_plot_a}.v(xbuf_ph2.xbuf3.fba)
+let ph2_vy_ia = {$buf_plot_a}.i(v.xbuf_ph2.xbuf3.vloop)
+let ph2_vy_vb = v(xbuf_ph2.xbuf3.fba)
+let ph2_vy_ib = i(v.xbuf_ph2.xbuf3.vloop)
+write pm_buffer_ac.raw ph1_vocm1_va ph1_vocm1_ia ph1_vocm1_vb ph1_vocm1_ib ph1_vocm2_va ph1_vocm2_ia
++ ph1_vocm2_vb ph1_vocm2_ib ph1_vy_va ph1_vy_ia ph1_vy_vb ph1_vy_ib
++ ph2_vocm1_va ph2_vocm1_ia ph2_vocm1_vb ph2_vocm1_ib ph2_vocm2_va ph2_vocm2_ia
++ ph2_vocm2_vb ph2_vocm2_ib ph2_vy_va ph2_vy_ia ph2_vy_vb ph2_vy_ib
 .endc
 .end

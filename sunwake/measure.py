@@ -231,3 +231,46 @@ def start_us(time, current, enable, tolerance=0.02, final_window=1e-6, least=1e-
     if last + 1 >= time.size:
         raise MeasureError("the current is still moving at the end of the run")
     return float((time[last + 1] - enable) * 1e6)
+
+
+def window_mean(time, wave, start, stop):
+    """Time-weighted mean of the wave over [start, stop], as ngspice's avg gives it."""
+    time, wave = _checked(time, wave)
+    if not stop > start:
+        raise MeasureError("the averaging window is empty")
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError("the averaging window lies outside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    return float(np.trapezoid(np.interp(grid, time, wave), grid) / (stop - start))
+
+
+def window_min(time, wave, start, stop):
+    """Lowest value of the wave over [start, stop], the ends interpolated."""
+    time, wave = _checked(time, wave)
+    if not stop > start or time[0] > start or time[-1] < stop:
+        raise MeasureError("the window is empty or lies outside the run")
+    inside = (time > start) & (time < stop)
+    return float(min(np.interp([start, stop], time, wave).min(), wave[inside].min(initial=np.inf)))
+
+
+def settle_us(time, wave, enable, band, final_window=1e-6):
+    """Enable to the last moment the wave lies more than band from its final value, in us.
+
+    The final value is the mean over the last final_window of the run, as in start_us, but the band
+    is absolute, for a voltage that settles to a level.
+    """
+    time, wave = _checked(time, wave)
+    tail = time >= time[-1] - final_window
+    if tail.sum() < 2 or time[-1] - final_window <= enable:
+        raise MeasureError("the run ends too soon after the enable")
+    if not band > 0:
+        raise MeasureError("a settling band is positive")
+    final = float(np.mean(wave[tail]))
+    outside = np.nonzero((time >= enable) & (np.abs(wave - final) > band))[0]
+    if not outside.size:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= time.size:
+        raise MeasureError("the level is still moving at the end of the run")
+    return float((time[last + 1] - enable) * 1e6)

@@ -11,6 +11,30 @@ from . import measure, rawfile
 SETTLED = 0.010     # common mode within 10 mV of the bias cell's VOCM
 CM_CYCLES = 100     # cycles judged after RST falls
 SAMPLE_LEAD = 10e-9  # read this long before each rising CLK edge, at the end of PH2
+PERIOD = 390.625e-9
+
+# TRANSFER
+FIRST_PH1_EDGE = 19  # clock edge of the first PH1, after the one PH2 that CLK_EN gives
+RST_EDGE = 26
+PLATE_DELAY = 2e-9   # each plate moves this long after its phase rises, in the deck's drive
+PLATE_LAG_NS = (1.0, 4.0)
+READS = (9, 26)      # PH2E falls read, counted from 1; the ninth is the cycle that RST leaves
+READ_LEAD = 2e-9
+TRANSFER_K = 1 / 7
+
+# LOOP MARGINS
+INT_UNIT_UA = {"int1": (2.5, 10.0), "int2": (0.5, 2.5)}
+BUFFER_UNIT_UA = 5.0
+UNIT_SPREAD = (0.6, 1.5)  # constant-gm spread of a unit current over the corners
+BUFFER_LINES = ("vocm1", "vocm2", "vy")
+
+# BIAS START
+TAIL_UNITS = 16
+TAIL_UNIT_UA = {"tail1": 5.0, "tail2": 1.25}
+START_TOLERANCE = 0.02
+LEVEL_BAND = 0.005
+FINAL_WINDOW = 2e-6
+OFF_WINDOW = (10e-6, 15e-6)
 
 
 def cmfb(waves, vdd):
@@ -32,19 +56,117 @@ def cmfb(waves, vdd):
     return values
 
 
-BENCHES = {"cmfb": ("cmfb.raw", cmfb)}
+def transfer(waves, vdd):
+    """Worst charge-transfer error of the first integrator, its summing-node lows and the plate lags."""
+    time = waves["time"]
+    first = FIRST_PH1_EDGE * PERIOD
+    ph1 = measure.first_crossing(time, waves["v(ph1)"], vdd / 2, after=first - 20e-9, what="PH1")
+    ph2 = measure.first_crossing(time, waves["v(ph2)"], vdd / 2, after=first + 20e-9, what="PH2")
+    values = {}
+    for name, edge, plate in (("ph1", ph1, "v(ph1_at)"), ("ph2", ph2, "v(ph2_at)")):
+        lag = (first + float(waves[plate][0]) + PLATE_DELAY - edge) * 1e9
+        if not PLATE_LAG_NS[0] <= lag <= PLATE_LAG_NS[1]:
+            raise measure.MeasureError(f"plates move {lag:.3f} ns after {name.upper()}, outside 1 to 4 ns")
+        values[f"{name}_lag_ns"] = lag
+
+    falls = measure.crossings(time, waves["v(ph2e)"], vdd / 2, rising=False)
+    if falls.size < READS[1]:
+        raise measure.MeasureError(f"only {falls.size} PH2E falls, {READS[1]} needed")
+    reads = falls[READS[0] - 1:READS[1]] - READ_LEAD
+    levels = measure.samples_at(time, waves["v(v1p)"] - waves["v(v1n)"], reads)
+    steps = measure.samples_at(time, waves["v(step)"], reads)[1:]
+    errors = measure.transfer_errors_pct(levels, steps, TRANSFER_K, float(waves["v(fs)"][0]))
+
+    release, end = RST_EDGE * PERIOD, time[-1]
+    low = {}
+    for node in ("x", "y"):
+        low[node] = min(measure.window_min(time, waves[f"v(xdut.{node}{side})"], release, end) for side in "pn")
+    return {"error_pct": float(errors.max()), "x_min_v": low["x"], "y_min_v": low["y"], **values}
+
+
+def _margin(frequency, waves, stage):
+    loop = measure.tian_loop_gain(*(waves[f"{kind}({stage}_{probe})"]
+                                    for kind, probe in (("v", "va"), ("i", "ia"), ("v", "vb"), ("i", "ib"))))
+    return measure.phase_margin(frequency, loop)
+
+
+def pm(int_op, int_ac, buffer_op, buffer_ac, vdd):
+    """Phase margins of both integrators' differential loops and of the three reference buffers."""
+    values = {}
+    for stage, (low, high) in INT_UNIT_UA.items():
+        unit = float(int_op[f"i(eunit{stage[-1]})"][0]) * 1e6
+        if not low < unit < high:
+            raise measure.MeasureError(f"the {stage} bias unit carries {unit:.3g} uA, not {low} to {high}: the bias did not start")
+        values[f"{stage}_unit_ua"] = unit
+    for stage in INT_UNIT_UA:
+        margin, crossover = _margin(int_ac["frequency"].real, int_ac, stage)
+        values[f"{stage}_deg"] = margin
+        values[f"{stage}_ugf_mhz"] = crossover / 1e6
+
+    units = [float(buffer_op[f"i(vbuf_unit{copy})"][0]) * 1e6 for copy in (1, 2)]
+    if not all(UNIT_SPREAD[0] < unit / BUFFER_UNIT_UA < UNIT_SPREAD[1] for unit in units):
+        raise measure.MeasureError(f"buffer bias units {units[0]:.3g} and {units[1]:.3g} uA: the bias core did not start")
+    values["buffer_ibias_ua"] = units[0]
+    frequency = buffer_ac["frequency"].real
+    for line in BUFFER_LINES:
+        margin, crossover = min(_margin(frequency, buffer_ac, f"{phase}_{line}") for phase in ("ph1", "ph2"))
+        values[f"buffer_{line}_deg"] = margin
+        values[f"buffer_{line}_ugf_mhz"] = crossover / 1e6
+    values["buffer_deg"] = min(values[f"buffer_{line}_deg"] for line in BUFFER_LINES)
+    return values
+
+
+def bias(waves, vdd):
+    """Start-up time of the bias cell from a zero state, its currents and levels, and its power-down state."""
+    time = waves["time"]
+    enable = measure.first_crossing(time, waves["v(en)"], vdd / 2, what="EN")
+    end = time[-1]
+    final = (end - FINAL_WINDOW, end)
+    tails = {tail: measure.window_mean(time, waves[f"i(v{tail})"], *final) for tail in TAIL_UNIT_UA}
+    for tail, unit_ua in TAIL_UNIT_UA.items():
+        ratio = tails[tail] / TAIL_UNITS * 1e6 / unit_ua
+        if not UNIT_SPREAD[0] < ratio < UNIT_SPREAD[1]:
+            raise measure.MeasureError(f"{tail} carries {ratio:.3g} times its unit current: the bias did not start")
+    start = max(measure.start_us(time, waves[f"i(v{tail})"], enable, START_TOLERANCE, FINAL_WINDOW)
+                for tail in TAIL_UNIT_UA)
+    levels = {line: measure.window_mean(time, waves[f"v({line})"], *final) for line in BUFFER_LINES}
+    settled = max(measure.settle_us(time, waves[f"v({line})"], enable, LEVEL_BAND, FINAL_WINDOW)
+                  for line in BUFFER_LINES)
+    off_low = min(measure.window_min(time, waves[f"v({gate}_off)"], *OFF_WINDOW) for gate in ("vbp1", "vbp2"))
+    return {
+        "start_us": start,
+        "levels_us": settled,
+        "ibias1_ua": tails["tail1"] / TAIL_UNITS * 1e6,
+        "ibias2_ua": tails["tail2"] / TAIL_UNITS * 1e6,
+        "idd_ua": -measure.window_mean(time, waves["i(vdda)"], *final) * 1e6,
+        "idd_off_na": -measure.window_mean(time, waves["i(vdda_off)"], *OFF_WINDOW) * 1e9,
+        "vbp_off_mv": (measure.window_mean(time, waves["v(vdda)"], *OFF_WINDOW) - off_low) * 1e3,
+        "vocm1_v": levels["vocm1"],
+        "vocm2_v": levels["vocm2"],
+        "vy_v": levels["vy"],
+    }
+
+
+BENCHES = {
+    "cmfb": (("cmfb.raw",), cmfb),
+    "transfer": (("transfer.raw",), transfer),
+    "pm": (("pm_int_op.raw", "pm_int_ac.raw", "pm_buffer_op.raw", "pm_buffer_ac.raw"), pm),
+    "bias": (("bias.raw",), bias),
+}
 
 
 def main():
     try:
         bench = sys.argv[1]
-        raw_name, figures = BENCHES[bench]
+        raw_names, figures = BENCHES[bench]
         folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
     except (IndexError, KeyError) as missing:
         sys.exit(f"post: needs a bench name of {sorted(BENCHES)} and SIGNOFF_DIR, SIGNOFF_VDD ({missing})")
     try:
-        values = figures(rawfile.read(folder / raw_name), vdd)
-    except (measure.MeasureError, rawfile.RawError, KeyError, OSError) as error:
+        values = figures(*(rawfile.read(folder / name) for name in raw_names), vdd)
+    except KeyError as missing:
+        sys.exit(f"post {bench}: no vector {missing} in the raw files")
+    except (measure.MeasureError, rawfile.RawError, OSError) as error:
         sys.exit(f"post {bench}: {error}")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
