@@ -301,82 +301,7 @@ xload v1p v1n fbp fbn v2p v2n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb rst rstb v
 .control
 set num_threads=1
 tran 0.2n 17.3u uic
-let missing = 1e30
-let vd = v(v1p) - v(v1n)
-let xlow = min(v(xdut.xp), v(xdut.xn))
-let ylow = min(v(xdut.yp), v(xdut.yn))
-let vdd_v = missing
-meas tran vdd_v avg v(vdda) from=0 to=10n
-let half = 0.5 * vdd_v
-
-* PLATE TIMING
-* The plates of the first PH1 and of the PH2 after it must move 1 to 4 ns after their phase.
-* The phase generator gives a pulse at power-up, so the edges are searched near the clock edge.
-let period = 390.625e-9
-let first = 19 * period
-let before = first - 20e-9
-let after = first + 20e-9
-let ph1r = missing
-let ph2r = missing
-meas tran ph1r when v(ph1)=$&half rise=1 td=$&before
-meas tran ph2r when v(ph2)=$&half rise=1 td=$&after
-let ph1_lag_ns = (first + v(ph1_at)[0] + 2e-9 - ph1r) * 1e9
-let ph2_lag_ns = (first + v(ph2_at)[0] + 2e-9 - ph2r) * 1e9
-let failed = 0
-if ph1_lag_ns < 1 | ph1_lag_ns > 4 | ph2_lag_ns < 1 | ph2_lag_ns > 4
-  echo plates move $&ph1_lag_ns and $&ph2_lag_ns ns after PH1 and PH2
-  let failed = 1
-end
-
-* STEP ERRORS
-* V1 is read 2 ns before PH2E falls, from the cycle that RST leaves (its PH2 is the ninth,
-* counting the one before the first PH1) onwards. The error is scaled to the output step of one
-* full-scale reference step (k times vrefp - vrefn).
-let fsv = v(fs)[0]
-let k = 1/7
-let vprev = missing
-let worst = 0
-let n = 0
-foreach fall 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
-  let tend = missing
-  let vnow = missing
-  let snow = missing
-  meas tran tend when v(ph2e)=$&half fall=$fall
-  if tend < missing
-    let tread = tend - 2e-9
-    meas tran vnow find vd at=$&tread
-    meas tran snow find v(step) at=$&tread
-  end
-  if vnow = missing | snow = missing
-    let failed = 1
-  end
-  if $fall > 9 & failed = 0
-    let err = 100 * abs(vnow - vprev - k * snow * fsv) / (k * fsv)
-    echo step $&n s $&snow error $&err %
-    if err > worst
-      let worst = err
-    end
-    let n = n + 1
-  end
-  let vprev = vnow
-end
-
-* SUMMING NODE LOWS
-* Taken from RST falling to the end of the run.
-let rst_fall = 26 * period
-let x_min = missing
-let y_min = missing
-meas tran x_min min xlow from=$&rst_fall to=17.3u
-meas tran y_min min ylow from=$&rst_fall to=17.3u
-
-if failed = 0 & n = 17 & x_min < missing & y_min < missing
-  echo error_pct = $&worst
-  echo x_min_v = $&x_min
-  echo y_min_v = $&y_min
-  echo ph1_lag_ns = $&ph1_lag_ns
-  echo ph2_lag_ns = $&ph2_lag_ns
-else
-  echo a phase edge or a reading is missing, no figures printed
-end
+write transfer.raw v(vdda) v(ph1) v(ph2) v(ph2e) v(ph1_at) v(ph2_at) v(v1p) v(v1n) v(fs) v(step)
++ v(xdut.xp) v(xdut.xn) v(xdut.yp) v(xdut.yn)
 .endc
 .end

@@ -28,13 +28,17 @@ BUFFER_UNIT_UA = 5.0
 UNIT_SPREAD = (0.6, 1.5)  # constant-gm spread of a unit current over the corners
 BUFFER_LINES = ("vocm1", "vocm2", "vy")
 
+# SECOND INTEGRATOR
+INT2_READS = (9, 13)  # PH2 falls, from the cycle that RST leaves to four steps later
+C2, A2 = 1 / 27, 5 / 27
+
 # BIAS START
 TAIL_UNITS = 16
 TAIL_UNIT_UA = {"tail1": 5.0, "tail2": 1.25}
 START_TOLERANCE = 0.02
 LEVEL_BAND = 0.005
 FINAL_WINDOW = 2e-6
-OFF_WINDOW = (10e-6, 15e-6)
+OFF_WINDOW = 5e-6
 
 
 def cmfb(waves, vdd):
@@ -121,7 +125,7 @@ def bias(waves, vdd):
     time = waves["time"]
     enable = measure.first_crossing(time, waves["v(en)"], vdd / 2, what="EN")
     end = time[-1]
-    final = (end - FINAL_WINDOW, end)
+    final, off = (end - FINAL_WINDOW, end), (end - OFF_WINDOW, end)
     tails = {tail: measure.window_mean(time, waves[f"i(v{tail})"], *final) for tail in TAIL_UNIT_UA}
     for tail, unit_ua in TAIL_UNIT_UA.items():
         ratio = tails[tail] / TAIL_UNITS * 1e6 / unit_ua
@@ -132,19 +136,39 @@ def bias(waves, vdd):
     levels = {line: measure.window_mean(time, waves[f"v({line})"], *final) for line in BUFFER_LINES}
     settled = max(measure.settle_us(time, waves[f"v({line})"], enable, LEVEL_BAND, FINAL_WINDOW)
                   for line in BUFFER_LINES)
-    off_low = min(measure.window_min(time, waves[f"v({gate}_off)"], *OFF_WINDOW) for gate in ("vbp1", "vbp2"))
+    off_low = min(measure.window_min(time, waves[f"v({gate}_off)"], *off) for gate in ("vbp1", "vbp2"))
     return {
         "start_us": start,
         "levels_us": settled,
         "ibias1_ua": tails["tail1"] / TAIL_UNITS * 1e6,
         "ibias2_ua": tails["tail2"] / TAIL_UNITS * 1e6,
         "idd_ua": -measure.window_mean(time, waves["i(vdda)"], *final) * 1e6,
-        "idd_off_na": -measure.window_mean(time, waves["i(vdda_off)"], *OFF_WINDOW) * 1e9,
-        "vbp_off_mv": (measure.window_mean(time, waves["v(vdda)"], *OFF_WINDOW) - off_low) * 1e3,
+        "idd_off_na": -measure.window_mean(time, waves["i(vdda_off)"], *off) * 1e9,
+        "vbp_off_mv": (measure.window_mean(time, waves["v(vdda)"], *off) - off_low) * 1e3,
         "vocm1_v": levels["vocm1"],
         "vocm2_v": levels["vocm2"],
         "vy_v": levels["vy"],
     }
+
+
+def int2(waves, vdd):
+    """Errors of the second integrator's DAC and input coefficients against 1/27 and 5/27."""
+    time = waves["time"]
+    falls = measure.crossings(time, waves["v(ph2)"], vdd / 2, rising=False)
+    if falls.size < INT2_READS[1]:
+        raise measure.MeasureError(f"only {falls.size} PH2 falls, {INT2_READS[1]} needed")
+    reads = falls[[INT2_READS[0] - 1, INT2_READS[1] - 1]] - READ_LEAD
+    cycles = INT2_READS[1] - INT2_READS[0]
+    step = {}
+    for copy, (plus, minus) in (("zero", ("v(z2p)", "v(z2n)")), ("input", ("v(v2p)", "v(v2n)"))):
+        step[copy] = float(np.diff(measure.samples_at(time, waves[plus] - waves[minus], reads))[0]) / cycles
+    full_scale = float(waves["v(fs)"][0])
+    drive = float(np.mean(measure.samples_at(time, waves["v(v1p_s)"] - waves["v(v1n_s)"], reads)))
+    if not full_scale > 0 or not drive > 0:
+        raise measure.MeasureError("the full scale and the input must both be positive")
+    c2 = -step["zero"] / full_scale
+    a2 = (step["input"] - step["zero"]) / drive
+    return {"c2_error_pct": (c2 / C2 - 1) * 100, "a2_error_pct": (a2 / A2 - 1) * 100}
 
 
 BENCHES = {
@@ -152,6 +176,7 @@ BENCHES = {
     "transfer": (("transfer.raw",), transfer),
     "pm": (("pm_int_op.raw", "pm_int_ac.raw", "pm_buffer_op.raw", "pm_buffer_ac.raw"), pm),
     "bias": (("bias.raw",), bias),
+    "int2": (("int2.raw",), int2),
 }
 
 

@@ -178,3 +178,38 @@ def test_start_time_of_a_bias_that_never_starts_fails():
         measure.start_us(time, np.full_like(time, 1e-12), 1e-6)
     with pytest.raises(measure.MeasureError):
         measure.start_us(time, np.ones(5), 1e-6)
+
+
+def test_window_mean_weights_by_time():
+    # a level of 1 held for 9 us on two points and 0 for 1 us on many points
+    time = np.concatenate([[0.0, 9e-6], np.linspace(9e-6 + 1e-9, 10e-6, 1000)])
+    wave = np.concatenate([[1.0, 1.0], np.zeros(1000)])
+    assert measure.window_mean(time, wave, 0, 9e-6) == pytest.approx(1.0)
+    assert measure.window_mean(time, wave, 0, 10e-6) == pytest.approx(0.9, abs=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(time, wave, 5e-6, 11e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(time, wave, 5e-6, 5e-6)
+
+
+def test_window_min_keeps_to_its_window():
+    time = np.linspace(0, 10e-6, 1001)
+    wave = np.full_like(time, 0.5)
+    wave[100], wave[700] = 0.1, 0.3
+    assert measure.window_min(time, wave, 5e-6, 10e-6) == pytest.approx(0.3)
+    assert measure.window_min(time, wave, 0, 10e-6) == pytest.approx(0.1)
+    wave[100], wave[700] = 0.3, 0.1
+    assert measure.window_min(time, wave, 0, 5e-6) == pytest.approx(0.3)
+
+
+def test_level_settling_of_a_known_exponential():
+    time = np.linspace(0, 15e-6, 15001)
+    enable, tau = 1e-6, 0.5e-6
+    level = 0.4 - 0.1 * np.exp(-np.clip(time - enable, 0, None) / tau)
+    # within 5 mV after tau ln 20
+    assert measure.settle_us(time, level, enable, 0.005) == pytest.approx(0.5 * np.log(20), abs=0.002)
+    assert measure.settle_us(time, level, enable, 0.010) == pytest.approx(0.5 * np.log(10), abs=0.002)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_us(time, level, enable, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_us(time, 0.4 + 0.1 * (time > 14.99e-6), enable, 0.005, final_window=5e-6)

@@ -23,10 +23,9 @@ rinn inn_s inn 1k
 xdut inp inn cmp rst q qb vddc 0 sunwake_comp
 
 * LOADS
-* The DAC with both phases low and the output flop.
-vddl vddl 0 {vdd}
-xdac q 0 0 vrefp vrefn tinp tinn tap tan fbp fbn vddl 0 sunwake_dac
-xflop cmp q vddl 0 0 vddl vddl qflop sky130_fd_sc_hd__dfrtn_1
+* The DAC with both phases low, on VDDA as at the top level, and the output flop on VDDD.
+xdac q 0 0 vrefp vrefn tinp tinn tap tan fbp fbn vdda 0 sunwake_dac
+xflop cmp q vddd 0 0 vddd vddd qflop sky130_fd_sc_hd__dfrtn_1
 
 .save v(vddc) v(cmp) v(rst) v(q) v(qb) i(vddc)
 .tran 0.02n {6 * period} uic
