@@ -29,7 +29,7 @@ UNIT_SPREAD = (0.6, 1.5)  # constant-gm spread of a unit current over the corner
 BUFFER_LINES = ("vocm1", "vocm2", "vy")
 
 # SECOND INTEGRATOR
-INT2_READS = (9, 13)  # PH2 falls, from the cycle that RST leaves to four steps later
+INT2_STEPS = 4
 C2, A2 = 1 / 27, 5 / 27
 
 # BIAS START
@@ -154,14 +154,16 @@ def bias(waves, vdd):
 def int2(waves, vdd):
     """Errors of the second integrator's DAC and input coefficients against 1/27 and 5/27."""
     time = waves["time"]
+    # PH2 falls just after each rising CLK edge, so the first fall after the RST edge still ends a
+    # cycle in reset, and the outputs are read there and INT2_STEPS falls later.
     falls = measure.crossings(time, waves["v(ph2)"], vdd / 2, rising=False)
-    if falls.size < INT2_READS[1]:
-        raise measure.MeasureError(f"only {falls.size} PH2 falls, {INT2_READS[1]} needed")
-    reads = falls[[INT2_READS[0] - 1, INT2_READS[1] - 1]] - READ_LEAD
-    cycles = INT2_READS[1] - INT2_READS[0]
+    after = falls[falls > RST_EDGE * PERIOD]
+    if after.size < INT2_STEPS + 1:
+        raise measure.MeasureError(f"only {after.size} PH2 falls after the RST edge, {INT2_STEPS + 1} needed")
+    reads = after[[0, INT2_STEPS]] - READ_LEAD
     step = {}
     for copy, (plus, minus) in (("zero", ("v(z2p)", "v(z2n)")), ("input", ("v(v2p)", "v(v2n)"))):
-        step[copy] = float(np.diff(measure.samples_at(time, waves[plus] - waves[minus], reads))[0]) / cycles
+        step[copy] = float(np.diff(measure.samples_at(time, waves[plus] - waves[minus], reads))[0]) / INT2_STEPS
     full_scale = float(waves["v(fs)"][0])
     drive = float(np.mean(measure.samples_at(time, waves["v(v1p_s)"] - waves["v(v1n_s)"], reads)))
     if not full_scale > 0 or not drive > 0:

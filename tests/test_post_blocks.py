@@ -283,11 +283,13 @@ def test_post_needs_a_known_bench(tmp_path):
 # SECOND INTEGRATOR
 
 
-def int2_waves(c2_gain=1.0, a2_gain=1.0, cycles=16):
+def int2_waves(c2_gain=1.0, a2_gain=1.0, cycles=32):
     time = np.linspace(0, cycles * PERIOD, cycles * 4000 + 1)
-    ph2 = ramps(time, [(c * PERIOD + 200e-9, c * PERIOD + 385e-9) for c in range(cycles)])
-    # each output steps once a cycle, at the start of the cycle's PH2
-    count = np.clip(np.floor((time - 200e-9) / PERIOD) + 1, 0, None)
+    # a power-up PH2 pulse, then one PH2 a cycle from CLK_EN on, falling 3 ns after the next CLK edge
+    ph2 = ramps(time, [(1e-9, 5e-9)] + [(c * PERIOD + 200e-9, (c + 1) * PERIOD + 3e-9) for c in range(18, cycles)])
+    # each output steps at the start of every PH2 after RST release
+    release = post.RST_EDGE * PERIOD
+    count = np.clip(np.floor((time - release - 200e-9) / PERIOD) + 1, 0, None)
     zero = -post.C2 * c2_gain * count
     driven = zero + post.A2 * a2_gain * 0.1 * count
     return {"time": time, "v(ph2)": ph2, "v(z2p)": 0.25 + zero / 2, "v(z2n)": 0.25 - zero / 2,
@@ -309,6 +311,6 @@ def test_int2_end_to_end_and_a_short_run(tmp_path):
     write_raw(tmp_path / "int2.raw", "time", int2_waves(c2_gain=1.02))
     code, printed, _ = run_post("int2", tmp_path)
     assert code == 0 and printed["c2_error_pct"] == pytest.approx(2.0, abs=1e-6)
-    write_raw(tmp_path / "int2.raw", "time", int2_waves(cycles=12))
+    write_raw(tmp_path / "int2.raw", "time", int2_waves(cycles=29))
     code, printed, error = run_post("int2", tmp_path)
     assert code != 0 and not printed and "PH2 falls" in error
