@@ -18,7 +18,7 @@ FIRST_PH1_EDGE = 19  # clock edge of the first PH1, after the one PH2 that CLK_E
 RST_EDGE = 26
 PLATE_DELAY = 2e-9   # each plate moves this long after its phase rises, in the deck's drive
 PLATE_LAG_NS = (1.0, 4.0)
-READS = (9, 26)      # PH2E falls read, counted from 1; the ninth is the cycle that RST leaves
+READS = 18           # PH2E falls read, from the one that ends the first cycle out of reset
 READ_LEAD = 2e-9
 TRANSFER_K = 1 / 7
 
@@ -73,10 +73,13 @@ def transfer(waves, vdd):
             raise measure.MeasureError(f"plates move {lag:.3f} ns after {name.upper()}, outside 1 to 4 ns")
         values[f"{name}_lag_ns"] = lag
 
+    # PH2E falls just after each rising CLK edge, so the first fall after the RST edge ends a cycle
+    # still in reset and the reads start at the next one.
     falls = measure.crossings(time, waves["v(ph2e)"], vdd / 2, rising=False)
-    if falls.size < READS[1]:
-        raise measure.MeasureError(f"only {falls.size} PH2E falls, {READS[1]} needed")
-    reads = falls[READS[0] - 1:READS[1]] - READ_LEAD
+    after = falls[falls > RST_EDGE * PERIOD]
+    if after.size < READS + 1:
+        raise measure.MeasureError(f"only {after.size} PH2E falls after the RST edge, {READS + 1} needed")
+    reads = after[1:READS + 1] - READ_LEAD
     levels = measure.samples_at(time, waves["v(v1p)"] - waves["v(v1n)"], reads)
     steps = measure.samples_at(time, waves["v(step)"], reads)[1:]
     errors = measure.transfer_errors_pct(levels, steps, TRANSFER_K, float(waves["v(fs)"][0]))

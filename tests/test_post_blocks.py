@@ -62,15 +62,17 @@ def transfer_waves(steps, loss=1e-3, ph1_shift=0.0, x_low=0.103):
     # a power-up PH1 pulse near 1 us must be passed over
     ph1 = ramps(time, [(1e-6, 1.1e-6), (FIRST + PH1_AT + ph1_shift, FIRST + 180e-9)])
     ph2 = ramps(time, [(FIRST - 200e-9, FIRST - 20e-9), (FIRST + PH2_AT, FIRST + 380e-9)])
-    ph2e = ramps(time, [(c * PERIOD + 200e-9, c * PERIOD + 380e-9) for c in cycles])
-    # reads sit in cycles 8 to 25 (falls 9 to 26); each level holds for a whole cycle
-    first_read = post.READS[0] - 1
+    # PH2E from CLK_EN on, falling 3 ns after the next CLK edge, and a power-up pulse
+    ph2e = ramps(time, [(1e-9, 5e-9)] + [(c * PERIOD + 200e-9, (c + 1) * PERIOD + 3e-9) for c in cycles[18:-1]])
+    # each level holds from 100 ns into its cycle, so the read just after the CLK edge of cycle c + 1
+    # gives level c; the reads give levels 26 to 43
+    first = post.RST_EDGE
     levels = np.zeros(cycles.size)
     table = np.zeros(cycles.size)
-    table[first_read + 1:first_read + 1 + len(steps)] = steps
-    for c in range(first_read + 1, cycles.size):
+    table[first + 1:first + 1 + len(steps)] = steps
+    for c in range(first + 1, cycles.size):
         levels[c] = levels[c - 1] + K * table[c] * FS * (1 - loss)
-    index = np.minimum((time // PERIOD).astype(int), cycles.size - 1)
+    index = np.clip(((time - 100e-9) // PERIOD).astype(int), 0, cycles.size - 1)
     vd = levels[index]
     release = post.RST_EDGE * PERIOD
     dip = lambda at, depth: depth * np.exp(-((time - at) / 20e-9) ** 2)
