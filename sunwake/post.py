@@ -11,11 +11,14 @@ from . import measure, rawfile
 SETTLED = 0.010     # common mode within 10 mV of the bias cell's VOCM
 CM_CYCLES = 100     # cycles judged after RST falls
 SAMPLE_LEAD = 10e-9  # read this long before each rising CLK edge, at the end of PH2
+
+# CLOCK EDGES
+# The transfer and int2 decks set period, clk_edge and rst_edge to these values.
 PERIOD = 390.625e-9
+FIRST_PH1_EDGE = 19  # after the one PH2 that CLK_EN gives
+RST_EDGE = 26
 
 # TRANSFER
-FIRST_PH1_EDGE = 19  # clock edge of the first PH1, after the one PH2 that CLK_EN gives
-RST_EDGE = 26
 PLATE_DELAY = 2e-9   # each plate moves this long after its phase rises, in the deck's drive
 PLATE_LAG_NS = (1.0, 4.0)
 READS = 18           # PH2E falls read, from the one that ends the first cycle out of reset
