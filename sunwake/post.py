@@ -106,7 +106,8 @@ def pm(int_op, int_ac, buffer_op, buffer_ac, vdd):
     for stage, (low, high) in INT_UNIT_UA.items():
         unit = float(int_op[f"i(eunit{stage[-1]})"][0]) * 1e6
         if not low < unit < high:
-            raise measure.MeasureError(f"the {stage} bias unit carries {unit:.3g} uA, not {low} to {high}: the bias did not start")
+            raise measure.MeasureError(f"the {stage} bias unit carries {unit:.3g} uA, not {low} to {high}: "
+                                       "the bias did not start")
         values[f"{stage}_unit_ua"] = unit
     for stage in INT_UNIT_UA:
         margin, crossover = _margin(int_ac["frequency"].real, int_ac, stage)
@@ -115,7 +116,8 @@ def pm(int_op, int_ac, buffer_op, buffer_ac, vdd):
 
     units = [float(buffer_op[f"i(vbuf_unit{copy})"][0]) * 1e6 for copy in (1, 2)]
     if not all(UNIT_SPREAD[0] < unit / BUFFER_UNIT_UA < UNIT_SPREAD[1] for unit in units):
-        raise measure.MeasureError(f"buffer bias units {units[0]:.3g} and {units[1]:.3g} uA: the bias core did not start")
+        raise measure.MeasureError(f"buffer bias units {units[0]:.3g} and {units[1]:.3g} uA: "
+                                   "the bias core did not start")
     values["buffer_ibias_ua"] = units[0]
     frequency = buffer_ac["frequency"].real
     for line in BUFFER_LINES:
