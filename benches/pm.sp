@@ -1,5 +1,6 @@
 sunwake differential loop phase margin of both integrators
 .include cells/sunwake_ota.spice
+.include cells/sunwake_ota2.spice
 .include cells/sunwake_int1.spice
 .include cells/sunwake_int2.spice
 .include probed/sunwake_int1_probed.spice

@@ -1,5 +1,6 @@
 sunwake first integrator charge transfer
 .include cells/sunwake_ota.spice
+.include cells/sunwake_ota2.spice
 .include cells/sunwake_int1.spice
 .include cells/sunwake_int2.spice
 .include support/macro.inc

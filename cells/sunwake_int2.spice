@@ -1,7 +1,7 @@
 .subckt sunwake_int2 V1P V1N FBP FBN OUTP OUTN PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB RST RSTB VOCM2 VY VBP2 VDDA VSSA
 
 * AMPLIFIER
-xota GN GP OUTP OUTN VOCM2 VBP2 PH1 PH1B PH2 PH2B RST RSTB VDDA VSSA sunwake_ota ; 30 uA tail from VBP2
+xota GN GP OUTP OUTN VOCM2 VBP2 PH1 PH1B PH2 PH2B RST RSTB VDDA VSSA sunwake_ota2 ; 30 uA tail from VBP2
 
 * SAMPLING PLATES SHORTED IN PH2
 * Shorting the two C_S2 top plates passes only the differential V1 and keeps its common mode.

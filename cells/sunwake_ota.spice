@@ -31,14 +31,29 @@ xtail23 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.
 xinp OUTN INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; moderate inversion, wide for gm
 xinn OUTP INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; moderate inversion, wide for gm
 
+* NEUTRALIZATION
+* Each device is off, with drain and source on the opposite output, so its two overlaps carry the
+* pair's gate-to-drain charge back with the opposite sign. Without it the transfer error at tt was
+* 0.18%, a gain error from that charge in both phases. One overlap of the pair's width left 0.076%.
+xneup OUTP INP OUTP TAIL sky130_fd_pr__pfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; twice the pair's overlap
+xneun OUTN INN OUTN TAIL sky130_fd_pr__pfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; twice the pair's overlap
+
 * LOADS
 xloadp OUTP CMFB VSSA VSSA sky130_fd_pr__nfet_01v8 w=500 l=4 ad=145 as=145 pd=1000.58 ps=1000.58 ; low vdsat, saturated at 0.2 V at ff_hot
 xloadn OUTN CMFB VSSA VSSA sky130_fd_pr__nfet_01v8 w=500 l=4 ad=145 as=145 pd=1000.58 ps=1000.58 ; low vdsat, saturated at 0.2 V at ff_hot
 
 * LOAD GATE REPLICA
-* One bias unit into a twelfth of a load gives the nominal CMFB node level.
-xrepsrc VBN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit
-xrepdio VBN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=41.67 l=4 ad=12.084 as=12.084 pd=83.92 ps=83.92 ; a twelfth of a load
+* One bias unit into a twelfth of a load gives the nominal CMFB node level. The unit feeds the
+* loads through a copy of the input pair at the same current density, so that its drain sits at
+* the tail voltage. At ss_cold the tail units have only 0.22 V across them, and a replica unit with
+* 1 V across it carried 8% more, so the loads pulled VOCM1 down through the reset switches.
+xrepsrc RTAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit
+xrepinp VBN INP RTAIL RTAIL sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; a 24th of a pair device on each input
+xrepinn VBN INN RTAIL RTAIL sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; a 24th of a pair device on each input
+* While VOCM1 rises in the bias wait, the outputs push current into VBN through the sense
+* capacitors, and the loads then take more than the pair gives and hold VOCM1 back. The diode is
+* 5% wider than a twelfth of a load, which lets VOCM1 settle before the clocks start at ss_cold.
+xrepdio VBN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=44 l=4 ad=12.76 as=12.76 pd=88.58 ps=88.58 ; a twelfth of a load, 5% wide
 xcvbn VBN VSSA sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; steadies VBN against refresh kicks
 
 * CMFB SENSE CAPACITORS
@@ -90,6 +105,7 @@ cw_rstb RSTB VSSA 5f
 cw_tail TAIL VSSA 15f
 cw_cmfb CMFB VSSA 10f
 cw_vbn VBN VSSA 5f
+cw_rtail RTAIL VSSA 3f
 cw_rpo RPO VSSA 3f
 cw_rpi RPI VSSA 3f
 cw_rno RNO VSSA 3f

@@ -2,7 +2,7 @@
 .subckt sunwake_int2_probed V1P V1N FBP FBN OUTP OUTN PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB RST RSTB VOCM2 VY VBP2 VDDA VSSA
 
 * AMPLIFIER
-xota GNA GPA OUTP OUTN VOCM2 VBP2 PH1 PH1B PH2 PH2B RST RSTB VDDA VSSA sunwake_ota ; 30 uA tail from VBP2
+xota GNA GPA OUTP OUTN VOCM2 VBP2 PH1 PH1B PH2 PH2B RST RSTB VDDA VSSA sunwake_ota2 ; 30 uA tail from VBP2
 vloopn GNA GN 0
 vloopp GPA GP 0
 

@@ -188,3 +188,54 @@ generator's edges, whose early phases lead by 1.5 to 2 ns instead of the 3 ns th
 assumed, and about 0.03% with the larger amplifier. Neither part is resolved, and the row stays
 in ``signoff/pending``. These are the first two recorded attempts at the row on the real bias
 (16 tail units with 80/1 and 120/4, then 24 units with 120/1 and 500/4).
+
+Gate-to-drain charge of the input pair
+--------------------------------------
+
+The transfer error that stayed after the reset and buffer fixes (0.181% at tt) was a gain error
+of about 0.07% on every step, with the output landing short of its target. Reading V1 at the end
+of PH1 showed where it came from. The prediction fell short by about 1.4% of each step, and by a
+further 1% of the output level, the latter being the amplifier's finite gain. The step part is
+charge that each output couples back to its own amplifier input through the pair's gate-to-drain
+capacitance. In PH1 that charge takes a share of C_B's feedback, and in PH2 the output moves the
+rest of the way and the same charge pulls X away from the virtual ground through C_H.
+
+Three scratch runs of ``transfer`` at tt separated the causes:
+
+- Output common mode raised to 0.5 V, which adds 2 dB of gain at the ends of the swing: 0.177%.
+- C_A and C_B doubled, which halves the prediction's step error: 0.123%, with slower settling.
+- Off PMOS devices cross-coupled from each input to the opposite output, drain and source tied:
+  0.076% with the pair's width, and 0.014% with twice that width.
+
+The pair's effective gate-to-drain charge is therefore about twice its drawn overlap. The
+amplifier now carries the twice-width devices, and ``transfer`` reads 0.014%, 0.074% and 0.124%
+at tt, ss_cold and ff_hot (scratch runs e5 and e7). This is the third recorded attempt at the row,
+and the first that meets it.
+
+Replica unit at a different drain voltage
+-----------------------------------------
+
+At ss_cold the first amplifier held VOCM1 near 0.13 V for most of the bias wait. The loads sank
+44 uA a side against 41.4 uA from the pair, and the VOCM1 buffer, which sources at most seven
+units (5.7 uA), supplied the difference through the reset switches. The tail units have only
+0.22 V across them at 1.62 V, while the replica's unit had about 1 V, so the replica carried 8%
+more than a tail unit and set the load gates too high. The replica unit now feeds the diode
+through a copy of the input pair at the same current density, so its drain sits at the tail
+voltage.
+
+That was not enough alone. While VOCM1 rises, the outputs push about 0.2 uA into VBN through the
+sense capacitors and the loads' gate-to-drain capacitance, and the loads take 12 times that on
+top of the pair's current. A diode 5% wider than a twelfth of a load brought VOCM1 to its level
+before the clocks start, and the first integrator's common mode to within 1 mV of VOCM1 two
+cycles after RST falls (``cmfb`` at ss_cold over 12 us, scratch run e9). A 9% wider diode left
+the common mode 6 mV high.
+
+Second integrator's load gates charged by one unit
+--------------------------------------------------
+
+The second integrator's 21-cycle ``cm_settle`` at ss_cold had a plain cause. Its amplifier was the
+first one, with 32 pF of load gates, which one VBP2 unit (0.8 uA at ss_cold) charges at 25 mV/us.
+When RST fell, VBN had reached 0.50 of its 0.57 V, so the loads were weak and the common mode
+jumped 0.3 V. The second integrator now has its own amplifier, ``sunwake_ota2``, with the same tail,
+a 60/1 pair, 125/4 loads (8 pF of gates) and two replica units. ``cmfb`` then read 3 cycles at
+ss_cold with the second integrator settled at release (scratch run e6).
