@@ -2,7 +2,7 @@ SIGNOFF_CONFIG := signoff/sunwake.toml
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all test system slice signoff clean
+.PHONY: all test system slice signoff mismatch crossings clean
 
 all: seq
 
@@ -25,3 +25,11 @@ signoff: seq
 
 clean:
 	rm -rf build
+
+# sixteen mismatch samples of transfer and pm at tt, and the block benches at the crossings of
+# the specification's ranges; not in CI, each writes its table into doc/sweeps
+mismatch:
+	signoff run benches/sweeps/mismatch.toml; $(PYTHON) -m sunwake.sweeps build/signoff/sunwake-mismatch/report.json doc/sweeps/mismatch.rst
+
+crossings:
+	signoff run benches/sweeps/crossings.toml; $(PYTHON) -m sunwake.sweeps build/signoff/sunwake-crossings/report.json doc/sweeps/crossings.rst
