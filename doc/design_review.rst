@@ -149,13 +149,13 @@ figures below come from ``signoff sim`` runs of this landing's cells on
      - serious
      - transfer, pm, gain, cmfb, stress and the comparator deck run on the
        macro's bias cell (enabled by a real edge), its reference pins and its
-       phase generator. The first OTA has 24 tail units, a 120/1 pair and 500/4
-       loads. transfer then reads 0.181%, 0.161% and 0.228% at tt, ss_cold and
-       ff_hot in CI, a gain error that grows with the step and that the phase
-       generator's edges and the larger amplifier add (doc/failures).
-     - Partly open. transfer at every corner; the row is in signoff/pending,
-       and the int2 deck still takes ideal sources
-       (r1_int2_bench).
+       phase generator, and so does int2. The first OTA has 24 tail units, a
+       120/1 pair and 500/4 loads. On the real bias transfer first read
+       0.181%, 0.161% and 0.228% at tt, ss_cold and ff_hot, a gain error from
+       the pair's gate-to-drain charge. Cross-coupled neutralization devices
+       of twice the pair's overlap bring it to 0.012%, 0.074% and 0.124%
+       (doc/failures).
+     - transfer and int2 at every corner.
    * - R2
      - With the phases stopped during the bias wait the OTA inputs float and
        the reset switches tie the OTA outputs to VOCM1, whose buffer sources
@@ -194,11 +194,11 @@ figures below come from ``signoff sim`` runs of this landing's cells on
        cycles from RST release against an unloaded bias cell. VREFN sits 20 mV
        low through the reset and steps to its value at RST release, so VOCM1
        and VOCM2 move and only the refresh path can follow. The refresh
-       capacitors are 0.25 pF in place of 0.1 pF. It reads 4, 21 and 4 cycles
-       at tt, ss_cold and ff_hot.
-     - tests/test_post.py. The dead-CMFB patch (tests/faults/cmfb_dead.patch)
-       reads 100 cycles at tt, run by hand; it joins the configuration once
-       ss_cold passes (fault_cmfb_dead).
+       capacitors are 0.25 pF in place of 0.1 pF. After the replica and
+       second-amplifier fixes of R11 it reads 0, 0 and 3 cycles at tt,
+       ss_cold and ff_hot (21 cycles at ss_cold before them).
+     - tests/test_post.py, and the planted fault tests/faults/cmfb_dead.patch
+       in the configuration, which cm_settle must catch.
    * - R5
      - sleep passed a macro that never woke, since VALID is the sequencer's
        count.
@@ -227,9 +227,8 @@ figures below come from ``signoff sim`` runs of this landing's cells on
      - The gain bench prints the first OTA's DC gain at both ends of the swing
        on the bias cell, with its own row ota_gain. The resized OTA reads 38.5,
        40.3 and 35.9 dB at tt, ss_cold and ff_hot.
-     - gain at every corner. With loads of 1 um or 0.15 um length the bench
-       printed no figure, so the row fails as not measured; a printed value
-       below 35 dB was not shown.
+     - gain at every corner. The same amplifier with half-length loads
+       (250/2) reads 33.8 dB at ff_hot, and the row fails.
    * - R8
      - At ff_hot the bootstrapped switch saw 2.25 V gate to output from 100 ohm
        and 1.96 V from 1 kOhm, and 3.24 V gate to bulk.
@@ -268,10 +267,14 @@ figures below come from ``signoff sim`` runs of this landing's cells on
      - The DAC's reference switches sat on VDDD, and the CMFB sense capacitors
        (1 pF) faced about 8 pF of load gates.
      - minor
-     - The DAC runs on VDDA and VSSA at the top level. The resized OTA's loads
-       bring the load gates to about 32 pF against 1 pF of sense capacitors,
-       which is what lets the second integrator's common mode jump at ss_cold.
-     - The supply move is done. The sense ratio is open (r11_cmfb_sense).
+     - The DAC runs on VDDA and VSSA at the top level. The second integrator
+       has its own amplifier with a quarter of the loads, so its 1 pF sense
+       capacitors face 8 pF, and two replica units charge the gates within the
+       reset. The first amplifier keeps 1 pF against 32 pF, since larger sense
+       capacitors slow its differential loop, and its replica unit now feeds
+       the diode through a copy of the pair, so the precharge matches the
+       tail's drain voltage.
+     - cmfb at every corner, pm for the loop speed.
    * - R12
      - The power-window test used constant currents, the decks' own
        measurements had no known-answer test, current sunk into VREFN counted
@@ -284,10 +287,10 @@ figures below come from ``signoff sim`` runs of this landing's cells on
        time are Python functions tested on a two-pole gm-C loop in ngspice
        against its exact return ratio, on synthetic common-mode and start-up
        waveforms and on an ideal integrator with a known gain error. ``cmfb``
-       uses them. ``pm``, ``transfer`` and ``bias`` still compute in their
-       decks and move to these functions with R1.
+       uses them, and so do ``pm``, ``transfer``, ``bias`` and ``int2``, whose
+       decks now only write raw files for ``sunwake/post.py``.
      - ``tests/test_figures.py``, ``tests/test_measure.py``,
-       ``tests/test_post.py``. Partly open (``r12_deck_measurements``).
+       ``tests/test_post.py``, ``tests/test_post_blocks.py``.
    * - R13
      - ``make system CORNER=tt`` ends with ``make: *** Error 1`` because the
        agreement row has no figure.
