@@ -2,37 +2,38 @@
 
 * SWITCH
 * The devices whose gate is boosted sit in an isolated p-well on BOT, so their gate-to-bulk voltage
-* is the boost and not VIN + VDDA. BOT is at VSSA while the switch is off.
+* is the boost and not VIN + VDDA. BOT is at VSSA while the switch is off. xpgstart shares that
+* well, so its gate at VDDA faces IN and not VSSA while the switch is on.
 xsw IN GATE OUT BOT sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 1.5 pF in a few ns
 
 * BOOT CAPACITOR
 xcboot TOP BOT sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF, boosts the gate by about 0.87 VDDA
 
 * CLOCK FILTERS
-* The kit phase buffers overshoot the rails by 10 to 25 mV for about 0.1 ns at ff_hot. Every device
+* The kit phase buffers overshoot the rails by 10 to 30 mV for about 0.1 ns at ff_hot. Every device
 * gated by the phase lines takes them through a poly resistor into its own gate load, which
-* filters most of the overshoot. CKBF arrives about 1 ns late, CKF about 0.2 ns.
-xrck CK CKF VSSA sky130_fd_pr__res_high_po_0p35 l=22 ; about 26 kOhm, so the rising BOT and PG lift CKF little
+* filters most of the overshoot. CKBF arrives about 1 ns late, CKF about 0.4 ns.
+xrck CK CKF VSSA sky130_fd_pr__res_high_po_0p35 l=44 ; about 52 kOhm, softens the boost start
 xrckb CKB CKBF VSSA sky130_fd_pr__res_high_po_0p35 l=110 ; about 120 kOhm
 
 * RECHARGE WHILE OFF
 xcharge TOP GATE VDDA TOP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; refills the capacitor
-xbotdis BOT CKBF VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak, so it barely loads IN while xfollow turns off
+xbotdis BOT CKBF VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds BOT while PG discharges into it
 
 * GATE DISCHARGE
 * The gate sits at VIN plus the boost while on, so the pull-down is split by a device with its
 * gate at VDDA. The middle node rises through it to VDDA less a threshold and floats there while
 * on. A hold at VDDA would let the rising gate kick it above the rail and would precharge the gate
 * before CK rises.
-xgateoff GATE VDDA MID VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; faster than the split node
-xmidoff MID CKBF VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; slow, so MID trails GATE, and holds the off gate at VSSA
+xgateoff GATE VDDA MID VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; faster than the split node
+xmidoff MID CKBF VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; slow, so MID trails GATE, short, so its falling gate kicks MID little
 
 * BOOST PATH
 xtop GATE PG TOP TOP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; top plate onto the gate
 xfollow IN GATE BOT BOT sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; bottom plate follows IN
 
 * BOOST PATH CONTROL
-xpgstart PG CKF BOT VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; starts the boost
+xpgstart PG CKF BOT BOT sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; starts the boost
 xpghold PG GATE BOT BOT sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; holds PG at IN
 xpgoff PG GATE TOP TOP sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; turns the boost path off
 xpgup VDDA CKBF PG VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; lifts PG when the switch opens
