@@ -18,7 +18,7 @@ xrckb CKB CKBF VSSA sky130_fd_pr__res_high_po_0p35 l=110 ; about 120 kOhm
 
 * RECHARGE WHILE OFF
 xcharge TOP GATE VDDA TOP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; refills the capacitor
-xbotdis BOT CKBF VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds BOT while PG discharges into it
+xbotdis BOT CKBF VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; holds BOT while PG discharges into it
 
 * GATE DISCHARGE
 * The gate sits at VIN plus the boost while on, so the pull-down is split by a device with its
@@ -26,7 +26,7 @@ xbotdis BOT CKBF VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 * on. A hold at VDDA would let the rising gate kick it above the rail and would precharge the gate
 * before CK rises.
 xgateoff GATE VDDA MID VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; faster than the split node
-xmidoff MID CKBF VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; slow, so MID trails GATE, short, so its falling gate kicks MID little
+xmidoff MID CKBF VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; slow, so MID trails GATE, short, so its falling gate kicks MID little
 
 * BOOST PATH
 xtop GATE PG TOP TOP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; top plate onto the gate
