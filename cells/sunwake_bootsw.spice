@@ -7,7 +7,7 @@
 xsw IN GATE OUT BOT sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 1.5 pF in a few ns
 
 * BOOT CAPACITOR
-xcboot TOP BOT sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF, boosts the gate by about 0.87 VDDA
+xcboot TOP BOT sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF, boosts the gate by about 1.3 V at ff_hot
 
 * CLOCK FILTERS
 * The kit phase buffers overshoot the rails by 10 to 30 mV for about 0.1 ns at ff_hot. Every device

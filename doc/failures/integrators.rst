@@ -71,6 +71,48 @@ then held off, the off-state current is 0.15 uA at ff_hot (equal to a switch tha
 clocked) and under 1 nA at tt and at ss, 1.62 V, -40 C. The device stress figures above were not
 run again after this change.
 
+Bootstrapped switch stress on the macro's phases
+------------------------------------------------
+
+The ``stress`` bench at ff_hot read 2.011 V on xcharge, xtop and xpgoff of the PH2 switch on the
+positive pin, at its own turn-on. TOP reached 2.002 V while the gate sat 9 mV below VSSA. When CKF
+rose, xpgstart emptied PG into BOT, which only the weak xbotdis held, and TOP followed BOT through
+the boot capacitor while xcharge was still on. The gate dip came from CKBF falling across the gate
+capacitance of the long xmidoff. We recorded three attempts, each on ``stress`` at ff_hot:
+
+- xpgstart moved into the BOT well. Its gate at VDDA then faces IN instead of VSSA while the
+  switch is on (it read 2.002 V there), but the figure stayed at 2.011 V.
+- xbotdis at W = 2 um, L = 0.15 um as well. TOP now rises only 3 mV at turn-on and the figure
+  fell to 1.995 V, but the gate dip grew to 12 mV.
+- A shorter xmidoff (L = 0.25 um), since the kick from its falling gate grows with the square of
+  its length at a given W/L, with xgateoff twice as wide so that MID still trails the gate, and CK
+  through about 52 kOhm. With xmidoff at 1/0.25 and xbotdis at 2/0.15 this gave 1.990 V. With
+  2/0.25 and 4/0.15 it gives 1.986 V, and the cell keeps that. xmidoff then reads 1.76 V from
+  drain to source, and xgateoff less.
+
+Some branches made things worse. Without xpghold the boost starts faster, the pin steps faster
+and the other switch's off gate fell 17 mV below VSSA (2.039 V). An xtop of 0.5/0.5 or 0.42/1
+could not start the boost against the gate pull-down, and the gate stopped at 0.23 V. An 8 or
+18 fF MIM on the gate halved the gate dips but dragged BOT 40 to 48 mV below VSSA at turn-on, so
+xpgstart read 2.005 V. CK through 120 kOhm deepened that BOT dip to 100 mV (2.034 V on xpgup).
+
+Three causes remain, and the row stays open:
+
+- When CKF rises, xpgstart lifts PG to 1.984 V before PG starts to fall, while the gate sits
+  2 mV below VSSA. This gives the 1.986 V on xtop, xpgoff and xpghold.
+- The off gate still dips about 5 mV below VSSA, at its own turn-on as CKBF falls and when the
+  other switch on the same pin closes and drops the pin by about 0.6 V in 0.2 ns. xcharge and
+  xgateoff face that gate with VDDA.
+- Just before they fall, PH1B and PH2B rise up to 29 mV above VDDA for about 0.1 ns, the step
+  that an inverter's input couples into its own output. Through 120 kOhm, CKBF still reaches
+  1.9806 to 1.9814 V, and xbotdis, xmidoff and xpgup have their gate on CKBF and their source or
+  bulk on VSSA. A filter would need a time constant of some hundred nanoseconds to bring this
+  under the 10 uV that the figure resolves, so no resistor in the switch can meet the row.
+
+The limit equals the highest supply, so every device with one terminal on each rail has no margin
+at all. Meeting 1.98 V needs phase lines that stay within the rails, or a switch in which no
+phase-driven gate faces the opposite rail.
+
 Transfer bench too slow on the macro's own phases and switches
 --------------------------------------------------------------
 
