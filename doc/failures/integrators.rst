@@ -90,6 +90,13 @@ capacitance of the long xmidoff. We recorded three attempts, each on ``stress`` 
   2/0.25 and 4/0.15 it gives 1.986 V, and the cell keeps that. xmidoff then reads 1.76 V from
   drain to source, and xgateoff less.
 
+On the kept cell ``stress`` reads 1.824 V at tt and 1.744 V at ss_cold (1.890 V and 1.937 V on
+the former cell). One nanosecond before each phase falls, the plates track the pin to within
+0.015, 0.29 and 0.060 mV at ff_hot, tt and ss_cold, against 0.28 mV at tt and 0.057 mV at ss_cold
+on the former cell, so C_in still settles within the phase with the input at both ends. The
+``transfer`` deck drives its plates through fixed resistances and holds no bootstrapped switch,
+so its 0.161% at ss_cold and 0.181% at tt did not move and say nothing about this cell.
+
 Some branches made things worse. Without xpghold the boost starts faster, the pin steps faster
 and the other switch's off gate fell 17 mV below VSSA (2.039 V). An xtop of 0.5/0.5 or 0.42/1
 could not start the boost against the gate pull-down, and the gate stopped at 0.23 V. An 8 or
