@@ -50,10 +50,7 @@ xloadn OUTN CMFB VSSA VSSA sky130_fd_pr__nfet_01v8 w=500 l=4 ad=145 as=145 pd=10
 xrepsrc RTAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit
 xrepinp VBN INP RTAIL RTAIL sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; a 24th of a pair device on each input
 xrepinn VBN INN RTAIL RTAIL sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; a 24th of a pair device on each input
-* While VOCM1 rises in the bias wait, the outputs push current into VBN through the sense
-* capacitors, and the loads then take more than the pair gives and hold VOCM1 back. The diode is
-* 5% wider than a twelfth of a load, which lets VOCM1 settle before the clocks start at ss_cold.
-xrepdio VBN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=44 l=4 ad=12.76 as=12.76 pd=88.58 ps=88.58 ; a twelfth of a load, 5% wide
+xrepdio VBN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=41.67 l=4 ad=12.084 as=12.084 pd=83.92 ps=83.92 ; a twelfth of a load
 xcvbn VBN VSSA sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; steadies VBN against refresh kicks
 
 * CMFB SENSE CAPACITORS
@@ -61,8 +58,11 @@ xcsp OUTP CMFB sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, fast CM against the 
 xcsn OUTN CMFB sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, fast CM against the load gates
 
 * CMFB REFRESH CAPACITORS
-xcrp RPO RPI sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; 0.25 pF, corrects a quarter of the CM error a cycle
-xcrn RNO RNI sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; 0.25 pF, corrects a quarter of the CM error a cycle
+* The 1 pF sense capacitors face 32 pF of load gates, so a 1 mV error of the load-gate precharge
+* moves the output common mode by about 17 mV when RST falls. The refresh must remove that within
+* the three cycles before VALID.
+xcrp RPO RPI sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF, removes a third of the CM error a cycle
+xcrn RNO RNI sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF, removes a third of the CM error a cycle
 
 * REFRESH IN CK1
 xrpo1 RPO CK1 VOCM VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small, only 0.25 pF to move
