@@ -275,9 +275,22 @@ voltage.
 That was not enough alone. While VOCM1 rises, the outputs push about 0.2 uA into VBN through the
 sense capacitors and the loads' gate-to-drain capacitance, and the loads take 12 times that on
 top of the pair's current. A diode 5% wider than a twelfth of a load brought VOCM1 to its level
-before the clocks start, and the first integrator's common mode to within 1 mV of VOCM1 two
-cycles after RST falls (``cmfb`` at ss_cold over 12 us, scratch run e9). A 9% wider diode left
-the common mode 6 mV high.
+before the clocks start at ss_cold, and ``cmfb`` read 0 cycles there. In the whole macro at tt,
+though, the same diode left the load gates 1 mV low when RST fell. With 1 pF of sense
+capacitance against 32 pF of load gates, that became a 22 mV jump of V1's common mode, which the
+0.25 pF refresh capacitors took 5 cycles to remove, so ``system`` printed no wake time at tt
+(``v1_cm_settle_us`` 12.66 against VALID at 11.50) nor at ss_cold (11.88). Scratch runs of a
+24-cycle ``cmfb`` copy with the input at +0.5 FS gave the largest excursion of V1's common mode
+from RST release on:
+
+- diode 5% wide, 0.25 pF refresh: 22 mV at tt;
+- exact twelfth, 0.25 pF refresh: 5 mV at tt, 3 mV at ss_cold;
+- exact twelfth, 0.5 pF refresh: 4 mV at tt, 1 mV at ss_cold;
+- exact twelfth, 0.5 pF refresh and 2 pF sense capacitors: 3 mV at tt, 14 mV at ss_cold;
+- diode 3% wide, 0.5 pF refresh: 10 mV at tt.
+
+The diode is an exact twelfth again and the refresh capacitors are 0.5 pF, which removes a third
+of the error each cycle.
 
 Second integrator's load gates charged by one unit
 --------------------------------------------------

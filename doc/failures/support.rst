@@ -150,7 +150,7 @@ from the kit buffers overshoot the rails by about 15 mV (PH1B reaches 1.995 V), 
 switch gate dips 43 mV below VSSA when the DAC steps the plate and the other switch kicks the
 pin. A weaker, longer follower and a slower bottom-plate discharge cut the pin dip at turn-off
 from 0.31 V to about 0.08 V in a reduced bench, but a stronger hold on the off gate is still
-needed.
+needed. The notes below on the switch's stress follow this one in time.
 
 Reference buffers with too little phase margin
 ----------------------------------------------
@@ -277,9 +277,11 @@ across devices that have their other terminal on the opposite rail. We tried the
 - CK through 26 kOhm and CKB through 120 kOhm, with the wider MID pull-down: 2.011 V.
 - Both clocks through 26 kOhm, or CKB through 26 kOhm and CK unfiltered: 2.243 V and 2.244 V.
 
-The cell keeps the third variant. The row ``switch_stress`` still misses its limit by about
-31 mV. Note that the slow CKBF also keeps the gate pull-down on for about 1 ns after the boost
-starts, which costs part of the boost charge.
+The cell kept the third variant, which missed the limit by 31 mV. The later rework of the
+bottom-plate hold, the start device's well and the gate pull-down, described in the
+bootstrapped-switch notes of the integrator failures, supersedes it. Note that the slow CKBF
+also keeps the gate pull-down on for about 1 ns after the boost starts, which costs part of the
+boost charge.
 
 DAC plate order on one gate delay
 ---------------------------------
