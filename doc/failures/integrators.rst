@@ -301,3 +301,19 @@ When RST fell, VBN had reached 0.50 of its 0.57 V, so the loads were weak and th
 jumped 0.3 V. The second integrator now has its own amplifier, ``sunwake_ota2``, with the same tail,
 a 60/1 pair, 125/4 loads (8 pF of gates) and two replica units. ``cmfb`` then read 3 cycles at
 ss_cold with the second integrator settled at release (scratch run e6).
+
+First mismatch sweep
+--------------------
+
+The first run of ``make mismatch`` (``doc/sweeps/mismatch.rst``, cells of commit 03f837c) failed.
+The sweep configuration then included the specification's limits, so every row without a bench
+in the sweep failed as well, and the sixteen samples, run at low priority beside other benches,
+ran into the 30-minute time-out: 13 of 16 ``transfer`` samples gave no value, and the three that
+finished read 0.024%, 0.036% and 0.036%. Of the ``pm``
+samples, 10 of 16 were refused by the post script, because the first loop's gain starts at
+-176 degrees at 10 kHz, that is, the operating point under mismatch does not give negative
+feedback. The six samples that gave values read 91.2 to 92.9 degrees for the first loop and 63.4
+to 68.0 degrees for the buffers. Whether the refusal is the
+bench's operating point (the integrators have no DC path, and an offset can rail the outputs in
+``op``) or the loop was not found before this landing. The configuration now has its own tt
+corner and a longer time-out, and the sweep stays open in ``signoff/pending``.
