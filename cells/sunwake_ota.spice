@@ -60,9 +60,10 @@ xcsn OUTN CMFB sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, fast CM against the 
 * CMFB REFRESH CAPACITORS
 * The 1 pF sense capacitors face 32 pF of load gates, so a 1 mV error of the load-gate precharge
 * moves the output common mode by about 17 mV when RST falls. The refresh must remove that within
-* the three cycles before VALID.
-xcrp RPO RPI sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF, removes a third of the CM error a cycle
-xcrn RNO RNI sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF, removes a third of the CM error a cycle
+* the three cycles before VALID. Refresh capacitors of 0.5 pF did that faster but slowed the
+* differential settling at ss_cold, where transfer rose from 0.074% to 0.266%.
+xcrp RPO RPI sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; 0.25 pF, removes a fifth of the CM error a cycle
+xcrn RNO RNI sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; 0.25 pF, removes a fifth of the CM error a cycle
 
 * REFRESH IN CK1
 xrpo1 RPO CK1 VOCM VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small, only 0.25 pF to move

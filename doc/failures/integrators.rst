@@ -289,8 +289,10 @@ from RST release on:
 - exact twelfth, 0.5 pF refresh and 2 pF sense capacitors: 3 mV at tt, 14 mV at ss_cold;
 - diode 3% wide, 0.5 pF refresh: 10 mV at tt.
 
-The diode is an exact twelfth again and the refresh capacitors are 0.5 pF, which removes a third
-of the error each cycle.
+The 0.5 pF refresh capacitors, though, raised ``transfer`` at ss_cold from 0.074% to 0.266%: V1
+still moved 125 uV in the last 10 ns before the read, against 37 uV with 0.25 pF. The diode is
+therefore an exact twelfth again with the 0.25 pF refresh capacitors, whose 5 mV at tt and 3 mV
+at ss_cold leave the common mode inside the 10 mV that ``system`` allows at VALID.
 
 Second integrator's load gates charged by one unit
 --------------------------------------------------
