@@ -71,6 +71,55 @@ then held off, the off-state current is 0.15 uA at ff_hot (equal to a switch tha
 clocked) and under 1 nA at tt and at ss, 1.62 V, -40 C. The device stress figures above were not
 run again after this change.
 
+Bootstrapped switch stress on the macro's phases
+------------------------------------------------
+
+The ``stress`` bench at ff_hot read 2.011 V on xcharge, xtop and xpgoff of the PH2 switch on the
+positive pin, at its own turn-on. TOP reached 2.002 V while the gate sat 9 mV below VSSA. When CKF
+rose, xpgstart emptied PG into BOT, which only the weak xbotdis held, and TOP followed BOT through
+the boot capacitor while xcharge was still on. The gate dip came from CKBF falling across the gate
+capacitance of the long xmidoff. We recorded three attempts, each on ``stress`` at ff_hot:
+
+- xpgstart moved into the BOT well. Its gate at VDDA then faces IN instead of VSSA while the
+  switch is on (it read 2.002 V there), but the figure stayed at 2.011 V.
+- xbotdis at W = 2 um, L = 0.15 um as well. TOP now rises only 3 mV at turn-on and the figure
+  fell to 1.995 V, but the gate dip grew to 12 mV.
+- A shorter xmidoff (L = 0.25 um), since the kick from its falling gate grows with the square of
+  its length at a given W/L, with xgateoff twice as wide so that MID still trails the gate, and CK
+  through about 52 kOhm. With xmidoff at 1/0.25 and xbotdis at 2/0.15 this gave 1.990 V. With
+  2/0.25 and 4/0.15 it gives 1.986 V, and the cell keeps that. xmidoff then reads 1.76 V from
+  drain to source, and xgateoff less.
+
+On the kept cell ``stress`` reads 1.824 V at tt and 1.744 V at ss_cold (1.890 V and 1.937 V on
+the former cell). One nanosecond before each phase falls, the plates track the pin to within
+0.015, 0.29 and 0.060 mV at ff_hot, tt and ss_cold, against 0.28 mV at tt and 0.057 mV at ss_cold
+on the former cell, so C_in still settles within the phase with the input at both ends. The
+``transfer`` deck drives its plates through fixed resistances and holds no bootstrapped switch,
+so its 0.161% at ss_cold and 0.181% at tt did not move and say nothing about this cell.
+
+Some branches made things worse. Without xpghold the boost starts faster, the pin steps faster
+and the other switch's off gate fell 17 mV below VSSA (2.039 V). An xtop of 0.5/0.5 or 0.42/1
+could not start the boost against the gate pull-down, and the gate stopped at 0.23 V. An 8 or
+18 fF MIM on the gate halved the gate dips but dragged BOT 40 to 48 mV below VSSA at turn-on, so
+xpgstart read 2.005 V. CK through 120 kOhm deepened that BOT dip to 100 mV (2.034 V on xpgup).
+
+Three causes remain, and the row stays open:
+
+- When CKF rises, xpgstart lifts PG to 1.984 V before PG starts to fall, while the gate sits
+  2 mV below VSSA. This gives the 1.986 V on xtop, xpgoff and xpghold.
+- The off gate still dips about 5 mV below VSSA, at its own turn-on as CKBF falls and when the
+  other switch on the same pin closes and drops the pin by about 0.6 V in 0.2 ns. xcharge and
+  xgateoff face that gate with VDDA.
+- Just before they fall, PH1B and PH2B rise up to 29 mV above VDDA for about 0.1 ns, the step
+  that an inverter's input couples into its own output. Through 120 kOhm, CKBF still reaches
+  1.9806 to 1.9814 V, and xbotdis, xmidoff and xpgup have their gate on CKBF and their source or
+  bulk on VSSA. A filter would need a time constant of some hundred nanoseconds to bring this
+  under the 10 uV that the figure resolves, so no resistor in the switch can meet the row.
+
+The limit equals the highest supply, so every device with one terminal on each rail has no margin
+at all. Meeting 1.98 V needs phase lines that stay within the rails, or a switch in which no
+phase-driven gate faces the opposite rail.
+
 Transfer bench too slow on the macro's own phases and switches
 --------------------------------------------------------------
 
@@ -188,3 +237,85 @@ generator's edges, whose early phases lead by 1.5 to 2 ns instead of the 3 ns th
 assumed, and about 0.03% with the larger amplifier. Neither part is resolved, and the row stays
 in ``signoff/pending``. These are the first two recorded attempts at the row on the real bias
 (16 tail units with 80/1 and 120/4, then 24 units with 120/1 and 500/4).
+
+Gate-to-drain charge of the input pair
+--------------------------------------
+
+The transfer error that stayed after the reset and buffer fixes (0.181% at tt) was a gain error
+of about 0.07% on every step, with the output landing short of its target. Reading V1 at the end
+of PH1 showed where it came from. The prediction fell short by about 1.4% of each step, and by a
+further 1% of the output level, the latter being the amplifier's finite gain. The step part is
+charge that each output couples back to its own amplifier input through the pair's gate-to-drain
+capacitance. In PH1 that charge takes a share of C_B's feedback, and in PH2 the output moves the
+rest of the way and the same charge pulls X away from the virtual ground through C_H.
+
+Three scratch runs of ``transfer`` at tt separated the causes:
+
+- Output common mode raised to 0.5 V, which adds 2 dB of gain at the ends of the swing: 0.177%.
+- C_A and C_B doubled, which halves the prediction's step error: 0.123%, with slower settling.
+- Off PMOS devices cross-coupled from each input to the opposite output, drain and source tied:
+  0.076% with the pair's width, and 0.014% with twice that width.
+
+The pair's effective gate-to-drain charge is therefore about twice its drawn overlap. The
+amplifier now carries the twice-width devices, and ``transfer`` reads 0.014%, 0.074% and 0.124%
+at tt, ss_cold and ff_hot (scratch runs e5 and e7). This is the third recorded attempt at the row,
+and the first that meets it.
+
+Replica unit at a different drain voltage
+-----------------------------------------
+
+At ss_cold the first amplifier held VOCM1 near 0.13 V for most of the bias wait. The loads sank
+44 uA a side against 41.4 uA from the pair, and the VOCM1 buffer, which sources at most seven
+units (5.7 uA), supplied the difference through the reset switches. The tail units have only
+0.22 V across them at 1.62 V, while the replica's unit had about 1 V, so the replica carried 8%
+more than a tail unit and set the load gates too high. The replica unit now feeds the diode
+through a copy of the input pair at the same current density, so its drain sits at the tail
+voltage.
+
+That was not enough alone. While VOCM1 rises, the outputs push about 0.2 uA into VBN through the
+sense capacitors and the loads' gate-to-drain capacitance, and the loads take 12 times that on
+top of the pair's current. A diode 5% wider than a twelfth of a load brought VOCM1 to its level
+before the clocks start at ss_cold, and ``cmfb`` read 0 cycles there. In the whole macro at tt,
+though, the same diode left the load gates 1 mV low when RST fell. With 1 pF of sense
+capacitance against 32 pF of load gates, that became a 22 mV jump of V1's common mode, which the
+0.25 pF refresh capacitors took 5 cycles to remove, so ``system`` printed no wake time at tt
+(``v1_cm_settle_us`` 12.66 against VALID at 11.50) nor at ss_cold (11.88). Scratch runs of a
+24-cycle ``cmfb`` copy with the input at +0.5 FS gave the largest excursion of V1's common mode
+from RST release on:
+
+- diode 5% wide, 0.25 pF refresh: 22 mV at tt;
+- exact twelfth, 0.25 pF refresh: 5 mV at tt, 3 mV at ss_cold;
+- exact twelfth, 0.5 pF refresh: 4 mV at tt, 1 mV at ss_cold;
+- exact twelfth, 0.5 pF refresh and 2 pF sense capacitors: 3 mV at tt, 14 mV at ss_cold;
+- diode 3% wide, 0.5 pF refresh: 10 mV at tt.
+
+The 0.5 pF refresh capacitors, though, raised ``transfer`` at ss_cold from 0.074% to 0.266%: V1
+still moved 125 uV in the last 10 ns before the read, against 37 uV with 0.25 pF. The diode is
+therefore an exact twelfth again with the 0.25 pF refresh capacitors, whose 5 mV at tt and 3 mV
+at ss_cold leave the common mode inside the 10 mV that ``system`` allows at VALID.
+
+Second integrator's load gates charged by one unit
+--------------------------------------------------
+
+The second integrator's 21-cycle ``cm_settle`` at ss_cold had a plain cause. Its amplifier was the
+first one, with 32 pF of load gates, which one VBP2 unit (0.8 uA at ss_cold) charges at 25 mV/us.
+When RST fell, VBN had reached 0.50 of its 0.57 V, so the loads were weak and the common mode
+jumped 0.3 V. The second integrator now has its own amplifier, ``sunwake_ota2``, with the same tail,
+a 60/1 pair, 125/4 loads (8 pF of gates) and two replica units. ``cmfb`` then read 3 cycles at
+ss_cold with the second integrator settled at release (scratch run e6).
+
+First mismatch sweep
+--------------------
+
+The first run of ``make mismatch`` (``doc/sweeps/mismatch.rst``, cells of commit 03f837c) failed.
+The sweep configuration then included the specification's limits, so every row without a bench
+in the sweep failed as well, and the sixteen samples, run at low priority beside other benches,
+ran into the 30-minute time-out: 13 of 16 ``transfer`` samples gave no value, and the three that
+finished read 0.024%, 0.036% and 0.036%. Of the ``pm``
+samples, 10 of 16 were refused by the post script, because the first loop's gain starts at
+-176 degrees at 10 kHz, that is, the operating point under mismatch does not give negative
+feedback. The six samples that gave values read 91.2 to 92.9 degrees for the first loop and 63.4
+to 68.0 degrees for the buffers. Whether the refusal is the
+bench's operating point (the integrators have no DC path, and an offset can rail the outputs in
+``op``) or the loop was not found before this landing. The configuration now has its own tt
+corner and a longer time-out, and the sweep stays open in ``signoff/pending``.
