@@ -11,8 +11,10 @@ set size(rx)      {nfet 0.42 0.15 1}
 set size(ry)      {nfet 0.42 0.15 1}
 set size(tail)    {pfet 4 1 24}           ;# the 24 bias units
 set size(pair)    {pfet 30 1 2}           ;# a quarter of a 120/1 side
+set size(neut)    {pfet 30 1 2}           ;# fingers of the pair's width, so the overlaps match
 set size(load)    {nfet 25 4 10}          ;# a quarter of a 500/4 side, fingers short for the 15 um tap rule
 set size(repsrc)  {pfet 4 1 1}            ;# one bias unit, in one finger as in the schematic
+set size(repin)   {pfet 5 1 1}            ;# a 24th of a pair device
 set size(repdio)  {nfet 20.835 4 2}       ;# a twelfth of a load
 set size(rout)    {nfet 0.5 0.15 1}
 set size(rinn)    {nfet 0.5 0.15 1}
@@ -75,11 +77,16 @@ set row_b {
     loadn0  load    {OUTN CMFB VSSA VSSA}       2
     loadp1  load    {OUTP CMFB VSSA VSSA}       1
     repdio  repdio  {VBN VBN VSSA VSSA}         1
-    repsrc  repsrc  {VBN VBP1 VDDA VDDA}        1
+    repsrc  repsrc  {RTAIL VBP1 VDDA VDDA}      1
+    repinp  repin   {VBN YN RTAIL RTAIL}        1
+    repinn  repin   {VBN YP RTAIL RTAIL}        1
     tail    tail    {TAIL VBP1 VDDA VDDA}       1
     inp0    pair    {OUTN YN TAIL TAIL}         1
     inn0    pair    {OUTP YP TAIL TAIL}         2
     inp1    pair    {OUTN YN TAIL TAIL}         1
+    neup0   neut    {OUTP YN OUTP TAIL}         1
+    neun0   neut    {OUTN YP OUTN TAIL}         2
+    neup1   neut    {OUTP YN OUTP TAIL}         1
 }
 
 # CAPACITOR ARRAY
@@ -115,7 +122,7 @@ set tracks(a) {
     VSSA AP VSSA AN VSSA BP VSSA BN VSSA TINP TINN TAP TAN
 }
 set tracks(b) {
-    VDDA VSSA TAIL VBP1 VBN CMFB VSSA OUTP VSSA OUTN VSSA YP VSSA YN
+    VDDA VSSA TAIL RTAIL VBP1 VBN CMFB VSSA OUTP VSSA OUTN VSSA YP VSSA YN
 }
 # m3 links from channel B up to channel A, beyond the ends of the rows
 set links {VDDA VBP1 VBN CMFB OUTP VSSA OUTN VSSA YP VSSA YN}
