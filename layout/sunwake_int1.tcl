@@ -467,6 +467,19 @@ foreach line $array_map {
     incr r
 }
 
+# VSSA shields between facing bottom-plate tabs
+# In the middle columns an output unit faces an X unit of its own side, which adds to C_F.
+set shield_bottom [expr {[lindex [unit_xy 0 [expr {$rows - 1}]] 1] - 6.3 - [llength $stripe_slots] * 0.52}]
+set shield_top [expr {[lindex [unit_xy 0 0] 1] + 5.5}]
+for {set c 0} {$c < $cols - 1} {incr c} {
+    if {[unit_side $c] < 0 || [unit_side [expr {$c + 1}]] > 0} continue
+    set x [expr {[lindex [unit_xy $c 0] 0] + $unit_pitch_x / 2.0}]
+    rect m3 [expr {$x - 0.15}] $shield_bottom [expr {$x + 0.15}] $shield_top
+    for {set r 0} {$r < $rows} {incr r} {
+        via via2 $x $stripe($r,VSSA)
+    }
+}
+
 # bottom-plate buses: m3 down the left margin to the tracks
 foreach b $bottom_nets {
     set bx [expr {$left_edge - 2.0 - [lsearch -exact $bottom_nets $b] * 1.5}]
