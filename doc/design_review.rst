@@ -235,12 +235,15 @@ figures below come from ``signoff sim`` runs of this landing's cells on
      - serious
      - The switch, its follower and its start device sit in an isolated p-well
        on the boot capacitor's bottom plate, the boot capacitor is 0.2 pF, and
-       the phase inputs are slowed by poly resistors. The stress bench prints
-       the worst voltage across any device with the input at 0.4 V and 1.4 V
-       from 1 kOhm: 3.263 V on the former switch and 2.011 V now, against 1.98
-       V.
-     - stress at ff_hot and tests/test_switch_stress.py. Open (switch_stress in
-       signoff/pending).
+       the phase inputs are slowed by poly resistors. A stronger bottom-plate
+       hold, the start device in the same well and a wider gate pull-down
+       followed. The stress bench prints the worst voltage across any device
+       with the input at 0.4 V and 1.4 V from 1 kOhm: 3.263 V on the former
+       switch, 2.011 V on the first rework and 1.986 V now, against 1.98 V.
+       The phase lines spike 29 mV above VDDA for 0.1 ns, which leaves about
+       1.981 V whatever the switch does (doc/failures).
+     - stress at ff_hot and tests/test_switch_stress.py. Open after three
+       recorded attempts (switch_stress in signoff/pending).
    * - R9
      - The DAC's plate order rested on one NAND delay (0.19 ns and 0.30 ns at
        ff_hot).

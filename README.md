@@ -80,9 +80,17 @@ The tests (measurement code):
 
     make test
 
-`make all` builds the sequencer's two views from source, `make signoff` runs the whole sign-off, and
-`.ci/run` is what CI runs: it installs what it needs, builds, runs the tests and then
-`signoff run signoff/sunwake.toml`.
+`make all` builds the sequencer's two views from source and the first-integrator core's GDS
+(`make layout`, from `layout/sunwake_int1.tcl` in Magic), `make signoff` runs the whole sign-off of
+the macro, and `.ci/run` is what CI runs: it installs what it needs, builds, runs the tests and
+then runs `signoff run signoff/sunwake.toml` and `signoff run signoff/sunwake_int1.toml` side by
+side. The second one judges the drawn core (DRC, LVS, extraction, `transfer` on the extracted
+netlist and the planted layout fault), and its log is printed last. `make layout-png` renews
+`doc/layout_int1.png` from the built GDS.
+
+Two sweeps are not in CI: `make mismatch` (sixteen mismatch samples of `transfer` and `pm` at tt)
+and `make crossings` (the block benches at the crossings of the specification's ranges). Each
+writes its table into `doc/sweeps/`.
 
 ## Sign-off
 
@@ -96,6 +104,7 @@ and why.
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and the macro `sunwake_top` |
+| `layout/` | the Magic script that draws the first-integrator core, and its picture script |
 | `rtl/` | the wake-up sequencer in SystemVerilog and its d_cosim wrapper |
 | `benches/` | ngspice testbenches |
 | `sunwake/` | Python measurement code and the `system` bench |
