@@ -4,7 +4,8 @@ sunwakemodulator datasheet
 The macro is a fully differential second-order switched-capacitor delta-sigma modulator with a
 one-bit output, clocked at 2.56 MHz for a 10 kHz band (OSR 128). The first integrator is a
 predictive Nagaraj integrator around a single-stage OTA of about 38 dB gain at tt, which cancels
-most of the amplifier's gain error. The second integrator is a forward-Euler stage on the same OTA cell. A
+most of the amplifier's gain error. The second integrator is a forward-Euler stage on a smaller OTA
+of the same kind. A
 StrongARM comparator with an SR latch drives a one-bit DAC that switches the sampling capacitors
 themselves between the two references, so the modulator gain depends on no capacitor ratio.
 The decimation filter is not part of the macro.
@@ -83,8 +84,8 @@ Performance
 -----------
 
 The figures below come from the transistor schematic in ngspice (junction areas and estimated
-wire loads, nothing drawn yet), printed by ``signoff sim signoff/sunwake.toml BENCH --corner
-CORNER`` on 2026-12-23. The README holds the same runs with every row of the specification.
+wire loads), printed by the CI run of commit bdbbd79 on 2026-12-24. The README holds the same run
+with every row of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -104,14 +105,14 @@ CORNER`` on 2026-12-23. The README holds the same runs with every row of the spe
    * - Wake-up time
      - PD falling to VALID rising with the loop converting, bias from a zero state
      - 11.5 us
-     - open
+     - 11.5 us
      - 11.5 us
      - 20 us
    * - Active power
      - supplies and references, converting
-     - 386 uW
+     - 388 uW
      - 247 uW
-     - 574 uW
+     - 578 uW
      - 400 uW at tt
    * - Sleep current
      - PD high, supplies only, entered from conversion
@@ -121,15 +122,15 @@ CORNER`` on 2026-12-23. The README holds the same runs with every row of the spe
      - 2 uA at ff_hot
    * - Charge-transfer error, first integrator
      - schematic on the macro's bias and phases (the limit applies to the extracted layout)
-     - 0.181%
-     - 0.161%
-     - 0.228%
+     - 0.012%
+     - 0.074%
+     - 0.124%
      - 0.15%
    * - Phase margin, first and second OTA
      - integrating phase
-     - 92.3, 89.3 deg
-     - 92.7, 89.9 deg
-     - 92.4, 89.3 deg
+     - 91.1, 90.3 deg
+     - 91.7, 91.9 deg
+     - 90.9, 90.3 deg
      - 55 deg
    * - Phase margin, reference buffers
      - worst of three, with decoupling and switched plate load
@@ -139,9 +140,9 @@ CORNER`` on 2026-12-23. The README holds the same runs with every row of the spe
      - 55 deg
    * - Common-mode settling
      - cycles after RST release with a 20 mV VREFN step
-     - 4
-     - 21
-     - 4
+     - 2
+     - 3
+     - 2
      - 8
    * - Bias start-up
      - to 2% of the final current
@@ -150,12 +151,10 @@ CORNER`` on 2026-12-23. The README holds the same runs with every row of the spe
      - 0.71 us
      - 5 us
 
-Every figure is from the transistor schematic, printed by the CI run of 2026-12-23 named in the
-README's results table. VALID rises 11.5 us after PD falls at every
-corner. At tt and ff_hot both integrators' common modes and VOCM1, VOCM2 and VY are within 10 mV of
-their levels by then. At ss_cold the second integrator's common mode jumps about 0.3 V when RST
-falls and settles 7.4 us after VALID, so no wake-up time is given there. The charge-transfer error
-misses its limit at every corner and is being worked on.
+VALID rises 11.5 us after PD falls at every corner, and by then both integrators' common modes
+and VOCM1, VOCM2 and VY are within 10 mV of their levels (from 7.6 us at tt, 9.1 us at ss_cold and
+7.6 us at ff_hot). The charge-transfer limit applies to the extracted first-integrator core, which
+reads 0.866% at tt and is not met yet.
 
 The peak SNDR of the specification (80 dB at the worst corner) comes from the behavioural model,
 which is not built yet, so no SNDR is given here.
@@ -163,5 +162,5 @@ which is not built yet, so no SNDR is given here.
 Area
 ----
 
-The macro is not drawn yet, so no area is given. The plan's estimate for the first integrator
-core is 250 um by 250 um.
+The first-integrator core is drawn (``doc/layout_int1.png``) and covers 151,400 um2, DRC clean
+and matched by LVS. The rest of the macro is not drawn yet.

@@ -153,8 +153,9 @@ figures below come from ``signoff sim`` runs of this landing's cells on
        120/1 pair and 500/4 loads. On the real bias transfer first read
        0.181%, 0.161% and 0.228% at tt, ss_cold and ff_hot, a gain error from
        the pair's gate-to-drain charge. Cross-coupled neutralization devices
-       of twice the pair's overlap bring it to 0.012%, 0.074% and 0.124%
-       (doc/failures).
+       of twice the pair's overlap bring it to 0.012%, 0.074% and 0.124% in
+       the CI run of commit bdbbd79 (doc/failures). On the extracted core it
+       reads 0.866% at tt, which is open.
      - transfer and int2 at every corner.
    * - R2
      - With the phases stopped during the bias wait the OTA inputs float and
@@ -168,9 +169,13 @@ figures below come from ``signoff sim`` runs of this landing's cells on
        mV from 7.6 us after PD release. At ss_cold the resized OTA's load-gate
        precharge misses its balance point: the first OTA holds VOCM1 low
        through the bias wait and the second integrator's common mode jumps 0.3
-       V at RST release (R11).
-     - system at every corner prints each settling time; met at tt and ff_hot,
-       open at ss_cold (wake in signoff/pending).
+       V at RST release (R11). The replica unit now feeds the load-gate diode
+       through a copy of the input pair, so its drain sits at the tail
+       voltage, and the second integrator has its own amplifier. Every level
+       is within 10 mV from 7.6, 9.1 and 7.6 us at tt, ss_cold and ff_hot,
+       before VALID at 11.5 us (CI run of commit bdbbd79).
+     - system at every corner prints each settling time; wake is met at
+       every corner.
    * - R3
      - ``wake_us`` was the sequencer's count and read 11.50 us at every
        corner whatever the loop did.
@@ -195,8 +200,9 @@ figures below come from ``signoff sim`` runs of this landing's cells on
        low through the reset and steps to its value at RST release, so VOCM1
        and VOCM2 move and only the refresh path can follow. The refresh
        capacitors are 0.25 pF in place of 0.1 pF. After the replica and
-       second-amplifier fixes of R11 it reads 0, 0 and 3 cycles at tt,
-       ss_cold and ff_hot (21 cycles at ss_cold before them).
+       second-amplifier fixes of R11 it reads 2, 3 and 2 cycles at tt,
+       ss_cold and ff_hot (21 cycles at ss_cold before them). The dead-CMFB
+       patch read 100 cycles at tt in a run of the same cells.
      - tests/test_post.py, and the planted fault tests/faults/cmfb_dead.patch
        in the configuration, which cm_settle must catch.
    * - R5

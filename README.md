@@ -18,29 +18,30 @@ CLK --> phases (phi1e phi1 phi2e phi2, CMP)      PD --> sequencer (d_cosim or ga
 ## Results
 
 The rows are the specification's, plus the project's own rows `ota_gain`, `switch_stress` and
-`dac_order`. Every figure below was printed by the CI run of this landing (`.ci/run` on a clean
-clone of commit 8dd32d5, 2026-12-23, `build/signoff/sunwake/spec/values.csv`). The same figures,
-except `transfer` and the ff_hot gain, were printed before it by
-`signoff sim signoff/sunwake.toml BENCH --corner CORNER --samples 0`, and the last column names
-those runs (folders under /tmp/lead). tt is 1.8 V and 27 C, ss_cold is ss, 1.62 V and -40 C, ff_hot
-is ff, 1.98 V and 85 C. Every figure comes from the transistor schematic, with junction areas and
-estimated wire loads, since nothing is drawn yet.
+`dac_order`. Every figure below was printed by the CI run of commit bdbbd79 (`.ci/run` on a clean
+clone, 2026-12-24, `build/signoff/sunwake/spec/values.csv`, SIGNOFF OPEN with 16 of 23 spec items
+passed). tt is 1.8 V and 27 C, ss_cold is ss, 1.62 V and -40 C, ff_hot is ff, 1.98 V and 85 C.
+Every figure comes from the transistor schematic, with junction areas and the estimated wire
+loads that the cells then held. The commits after that run removed the wire loads of
+`sunwake_int1` and `sunwake_ota`, which LVS of the drawn core refuses, and the table was not
+remade from a later run. The drawn core is judged by `signoff/sunwake_int1.toml`,
+below the table.
 
-| row | figure (bench) | limit | tt | ss_cold | ff_hot | status (run) |
+| row | figure (bench) | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| conversion_tt, conversion | mean error of 256 bits at +0.5 FS, % (`system`) | 2 | 0.78 | 0.78 | 0.78 | met (sysC) |
-| conversion_mismatch | the same, 4 mismatch samples at tt, % (`system`) | 2 | 0 to 0.78 | | | met (CI only); the samples drew 343 to 408 uW |
-| wake | PD release to VALID with the loop converting, us (`system`) | 20 | 11.50 | | 11.50 | open at ss_cold: the second integrator's common mode settles 7.4 us after VALID (sysC) |
-| active_power | supplies and references during conversion, uW (`system`) | 400 (tt) | 385.7 | 246.5 | 574.1 | met at tt, 3.6% margin (sysC) |
-| transfer | first-integrator charge-transfer error, % (`transfer`) | 0.15 | 0.181 | 0.161 | 0.228 | open, and only on the schematic (CI only; before the refresh capacitors went to 0.25 pF, trB read 0.177, 0.147 and 0.216) |
-| sleep | supply current after PD, uA (`sleep`) | 2 (ff_hot) | | | 0.65 | met, after 273 uA of VDDA in conversion (slC) |
-| pm_int1 | phase margin, first OTA, degrees (`pm`) | 55 | 92.3 | 92.7 | 92.4 | met (pmC) |
-| pm_int2 | phase margin, second OTA, degrees (`pm`) | 55 | 89.3 | 89.9 | 89.3 | met (pmC) |
-| pm_buffers | phase margin of the reference buffers, worst of three, degrees (`pm`) | 55 | 64.9 | 63.1 | 65.6 | met (pmC) |
-| cm_settle | CM settling of both OTAs after a 20 mV VREFN step at RST release, cycles (`cmfb`) | 8 | 4 | 21 | 4 | open at ss_cold (cmC) |
+| conversion_tt, conversion | mean error of 256 bits at +0.5 FS, % (`system`) | 2 | 0.78 | 0 | 0.78 | met |
+| conversion_mismatch | the same, 4 mismatch samples at tt, % (`system`) | 2 | 0 | | | met; the samples drew 345 to 410 uW |
+| wake | PD release to VALID with the loop converting, us (`system`) | 20 | 11.50 | 11.50 | 11.50 | met |
+| active_power | supplies and references during conversion, uW (`system`) | 400 (tt) | 387.7 | 247.4 | 577.8 | met at tt, 3.1% margin |
+| transfer | first-integrator charge-transfer error, % (`transfer`) | 0.15 | 0.012 | 0.074 | 0.124 | met on the schematic; 0.866% at tt on the extracted core |
+| sleep | supply current after PD, uA (`sleep`) | 2 (ff_hot) | | | 0.65 | met, after 275 uA of VDDA in conversion |
+| pm_int1 | phase margin, first OTA, degrees (`pm`) | 55 | 91.1 | 91.7 | 90.9 | met |
+| pm_int2 | phase margin, second OTA, degrees (`pm`) | 55 | 90.3 | 91.9 | 90.3 | met |
+| pm_buffers | phase margin of the reference buffers, worst of three, degrees (`pm`) | 55 | 64.9 | 63.1 | 65.6 | met |
+| cm_settle | CM settling of both OTAs after a 20 mV VREFN step at RST release, cycles (`cmfb`) | 8 | 2 | 3 | 2 | met |
 | bias_start | bias start to 2% of final current, us (`bias`) | 5 | 1.14 | 2.04 | 0.71 | met |
-| ota_gain | first OTA DC gain at +-0.4 V differential output, dB (`gain`) | 35 | 38.5 | 40.3 | 35.9 | met (CI only) |
-| switch_stress | worst voltage across a sampling-switch device, V (`stress`) | 1.98 (ff_hot) | | | 2.011 | open (stC) |
+| ota_gain | first OTA DC gain at +-0.4 V differential output, dB (`gain`) | 35 | 38.6 | 40.3 | 36.0 | met |
+| switch_stress | worst voltage across a sampling-switch device, V (`stress`) | 1.98 (ff_hot) | | | 1.986 | open after three recorded attempts |
 | dac_order | integrator switch to DAC plate switch closing, ns (`dac`) | 0.5 | 2.61 | 4.55 | 1.76 | met |
 | seq_bench | sequencer bench failures (`seq_bench`, Icarus) | 0 | 0 | | | met |
 | seq_reset | unknown outputs in reset (`seq_reset`, Icarus) | 0 | 0 | | | met |
@@ -49,20 +50,25 @@ estimated wire loads, since nothing is drawn yet.
 | seq_route, seq_setup, seq_hold, seq_derate | sequencer through the stock flow | | | | | open: the flow script is not written |
 
 Beside the rows, `system` prints the DAC timing margins. D moves 3.6 ns after PH2 falls and has
-settled 2.4 ns before PH1 rises at tt (8.0 ns and 5.2 ns at ss_cold, 2.6 ns and 1.8 ns at
+settled 2.4 ns before PH1 rises at tt (8.0 ns and 5.9 ns at ss_cold, 2.6 ns and 1.8 ns at
 ff_hot). It also prints the settling time of each common mode and reference level against the
-bias cell's unloaded levels: at tt both integrators' common modes and VOCM1, VOCM2 and VY are
-within 10 mV from 7.6 us after PD release, before VALID at 11.5 us.
+bias cell's unloaded levels. Every level is within 10 mV from 7.6 us after PD release at tt, from
+9.1 us at ss_cold and from 7.6 us at ff_hot, before VALID at 11.5 us.
 
-What is still open is listed in `signoff/pending`, including the findings of the second design
-review (R1 to R13 in `doc/design_review.rst`) that are not fixed yet. The first-integrator layout,
-the behavioural model, the sequencer flow and three of the four planted faults are not built yet.
+The drawn first-integrator core (`layout/sunwake_int1.tcl`, `doc/layout_int1.png`) passes DRC in
+the kit's KLayout deck and Magic's full rules, and LVS, and covers 151,400 um2 (run of
+`signoff run signoff/sunwake_int1.toml --only drc,lvs,pex,lock,faults` on commit d7126e7). On its
+extracted netlist `transfer` reads 0.866% at tt, against 0.012% on the schematic, and the cause is
+not found yet (`doc/failures`). The whole-macro benches therefore still simulate the schematic.
+
+What is still open is listed in `signoff/pending`. The behavioural model, the sequencer flow and
+the model and logic faults are not built yet.
 
 ## Run time
 
 The whole-macro transient (`system`, wake-up and 256 bits) is the longest run. With a 20 ns print
-step it took 1650 s at tt, 1803 s at ss_cold and 1593 s at ff_hot (sysC, three runs at a time on
-8 cores with other benches beside them). The bench allows 80 minutes. A 20-cycle slice of
+step it took 2555 s at tt, 2773 s at ss_cold and 2321 s at ff_hot in the CI run above, seven runs
+at a time on 8 cores with the other benches beside them. The bench allows 80 minutes. A 20-cycle slice of
 conversion is timed by `make slice CORNER=tt`.
 
 ## Commands
