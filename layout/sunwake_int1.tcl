@@ -30,24 +30,25 @@ set size(refresh) {mim 11 11}
 # ROWS OF DEVICES
 # name, size, nets (drain gate source bulk, or top bottom), finger multiplier
 # The switches and the small capacitors sit above channel A, the amplifier's large devices below
-# it, with their own channel B underneath.
+# it, with their own channel B underneath. The C_F switches start the row, and the X and VY
+# switches stand between them and the switches on Y.
 set row_a {
-    sxp     sx      {XP PH1E VOCM1 VSSA}        1
-    sxn     sx      {XN PH1E VOCM1 VSSA}        1
-    sayp    say     {AP PH1E YP VSSA}           1
-    sayn    say     {AN PH1E YN VSSA}           1
-    sbyp    sby     {BP PH1E YP VSSA}           1
-    sbyn    sby     {BN PH1E YN VSSA}           1
     sfxp    sfx     {FP PH2 XP VSSA}            1
     sfxn    sfx     {FN PH2 XN VSSA}            1
-    savp    sav     {AP PH2E VY VSSA}           1
-    savn    sav     {AN PH2E VY VSSA}           1
-    sbvp    sbv     {BP PH2E VY VSSA}           1
-    sbvn    sbv     {BN PH2E VY VSSA}           1
     rfp     rf      {FP RST OUTP VSSA}          1
     rfn     rf      {FN RST OUTN VSSA}          1
     rxp     rx      {XP RST VOCM1 VSSA}         1
     rxn     rx      {XN RST VOCM1 VSSA}         1
+    sxp     sx      {XP PH1E VOCM1 VSSA}        1
+    sxn     sx      {XN PH1E VOCM1 VSSA}        1
+    savp    sav     {AP PH2E VY VSSA}           1
+    savn    sav     {AN PH2E VY VSSA}           1
+    sbvp    sbv     {BP PH2E VY VSSA}           1
+    sbvn    sbv     {BN PH2E VY VSSA}           1
+    sayp    say     {AP PH1E YP VSSA}           1
+    sayn    say     {AN PH1E YN VSSA}           1
+    sbyp    sby     {BP PH1E YP VSSA}           1
+    sbyn    sby     {BN PH1E YN VSSA}           1
     ryp     ry      {YP RST VY VSSA}            1
     ryn     ry      {YN RST VY VSSA}            1
     rpo1    rout    {RPO PH1 VOCM1 VSSA}        1
@@ -92,17 +93,19 @@ set row_b {
 # CAPACITOR ARRAY
 # Upper case is the P side, lower case the N side, D a dummy tied to VSSA.
 # I is C_in, F is C_F, H is C_H, A is C_A and B is C_B.
+# Two dummy columns part the C_F blocks from the C_H units. F floats through PH1 and follows the
+# output, and any coupling from it to the floating Y returns in PH2 as charge on C_H.
 set array_map {
-    DDDDDDDDDDDDDDDDD
-    DFFffFhbABHfFFffD
-    DFFffFhiBIHfFFffD
-    DFFffFbiFIBfFFffD
-    DFFffFbiFIBfFFffD
-    DffFFfBIfibFffFFD
-    DffFFfBIfibFffFFD
-    DffFFfHIbihFffFFD
-    DffFFfHBabhFffFFD
-    DDDDDDDDDDDDDDDDD
+    DDDDDDDDDDDDDDDDDDDDD
+    DFFffFDDhbABHDDfFFffD
+    DFFffFDDhiBIHDDfFFffD
+    DFFffFDDbiFIBDDfFFffD
+    DFFffFDDbiFIBDDfFFffD
+    DffFFfDDBIfibDDFffFFD
+    DffFFfDDBIfibDDFffFFD
+    DffFFfDDHIbihDDFffFFD
+    DffFFfDDHBabhDDFffFFD
+    DDDDDDDDDDDDDDDDDDDDD
 }
 array set unit_nets {
     I {TINP XP}   i {TINN XN}
@@ -366,13 +369,13 @@ set cols [string length [lindex $array_map 0]]
 set bottom_nets {OUTP AP XP VSSA XN AN OUTN}
 
 # Slots of the gap stripes from the plate down, and of the m4 buses in the zones above and below
-# the array. VSSA lines keep X and Y away from the nets that swing. F floats through PH1, when
-# any capacitance on it but C_F's own gives a transfer error, so its buses sit at the ends of the
-# zones with an empty slot (-) beside them.
+# the array. VSSA lines keep X and Y away from the nets that swing. F floats through PH1, so its
+# buses sit at the ends of the zones with an empty slot (-) beside them.
 set stripe_slots {VSSA OUTP {AP AN} VSSA XP VSSA XN VSSA OUTN VSSA}
 set zone_slots {FP - VSSA YP VSSA BP VSSA TINP TINN TAP TAN VSSA BN VSSA YN VSSA - FN}
-# The drops run side by side the height of the core, so a VSSA line (S) parts each pair.
-set drop_slots {FP - VSSA S TINP S TINN S TAP S TAN S BP S BN S YP S YN - FN}
+# The drops run side by side the height of the core, so a VSSA line (S) parts each pair. Both F
+# drops sit at the array end, where no Y bus or drop runs beside them.
+set drop_slots {FN S FP S VSSA S TINP S TINN S TAP S TAN S BP S BN S YP S YN}
 set drop_nets [lsearch -all -inline -not -regexp $drop_slots {^[-S]$}]
 set zone_height [expr {[llength $zone_slots] * $bus_pitch}]
 set zone_bottom [expr {$row_top + 4.0}]
