@@ -319,3 +319,100 @@ to 68.0 degrees for the buffers. Whether the refusal is the
 bench's operating point (the integrators have no DC path, and an offset can rail the outputs in
 ``op``) or the loop was not found before this landing. The configuration now has its own tt
 corner and a longer time-out, and the sweep stays open in ``signoff/pending``.
+
+First crossings sweep
+---------------------
+
+``make crossings`` was run on the schematic at commit 0d35183, in a fresh worktree limited to
+three cores, and took 1338 s. Its record is ``doc/sweeps/crossings.rst``, and the crossings are
+those of ``benches/sweeps/crossings.toml``. The loop margins, the common-mode settling and the
+bias start met their rows at every crossing. ``transfer`` gave a figure at one crossing only,
+``switch_stress`` missed at the two fast crossings at 1.98 V, and ``sleep`` did not run in the
+sweep. The ``sleep`` figures below come from a separate run of that bench alone, described
+further down.
+
+========================  ======  ==========  =======  ==============  ==============
+Figure (limit)            ss_hot  ff_hot_low  ff_cold  ss_cold_rc_low  ff_hot_rc_high
+========================  ======  ==========  =======  ==============  ==============
+transfer, % (0.15)        none    none        0.067    none            refused
+pm_int1, deg (55)         91.56   90.93       90.96    91.74           91.01
+pm_int2, deg (55)         91.60   90.76       89.48    92.08           90.41
+pm_buffers, deg (55)      65.62   64.65       63.51    60.77           67.65
+cm_settle, cycles (8)     3       2           0        2               2
+bias_start, us (5)        1.32    0.84        1.85     1.31            1.07
+sleep, uA (2)             0.092   0.324       0.148    0.080           0.646
+switch_stress, V (1.98)   1.657   1.635       1.991    1.747           1.986
+========================  ======  ==========  =======  ==============  ==============
+
+Transfer runs stopped on a breakpoint at 1.62 V
+-----------------------------------------------
+
+At ss_hot, ff_hot_low and ss_cold_rc_low ngspice stopped at 7.521875 us with "Timestep too
+small" (a step of 2.5e-22 s, reported on ``vtinn_src#branch``). That time is the first breakpoint
+of the deck's step table, and the integrators are still in reset there. After the plate
+breakpoint at 7446.175 ns (7424.875 ns plus ph1_at, which is 21.3 ns below 1.7 V), each of the
+three runs took the usual 20, 40, 80 and 160 ps steps and then 377 steps of exactly 0.2 ns, which
+end on 7521.875 ns. The summed time fell 1.5e-19 s short of the breakpoint, and the step left to
+reach it is below the smallest that ngspice takes.
+
+The sign-off corner ss_cold uses the same ph1_at and does not stop. ``signoff sim
+signoff/sunwake.toml transfer --corner ss_cold`` was run on the same commit to check this. It
+read 0.063%, and its steps after the plate breakpoint were shortened by PH1, which rises at
+7443 ns there, so the grid missed the step table's breakpoint by 0.8 ps. At the three crossings
+PH1 rises 3.6 to 11.5 ns earlier, the circuit is quiet at the plate breakpoint, and the steps
+fall on the grid. The stop is a hazard of the deck and not of the circuit. Moving the step
+table's breakpoints off the 0.2 ns grid (the table is only read at the read points) should
+avoid it, but this was not tried and the deck is unchanged.
+
+Transfer plate times fixed for the sign-off corners
+---------------------------------------------------
+
+The deck moves its plates at times that it picks from the supply alone (ph1_at and ph2_at), and
+the post refuses a run whose plates move outside 1 to 4 ns after the phase edge. These times
+hold at tt, ss_cold and ff_hot but not at the crossings, because the phase generator's delays
+are kit inverters slewing MIM capacitors and move with process, temperature and the capacitor
+corner. PH1 rose this long after the clock edge in the runs of the sweep:
+
+==============  ===========  ========  ===============
+Crossing        PH1, ns      deck, ns  plates after PH1
+==============  ===========  ========  ===============
+ss_hot          15.99        21.3      7.31 ns
+ff_hot_low      9.73         21.3      13.57 ns
+ff_cold         7.28         7.4       2.12 ns
+ss_cold_rc_low  17.60        21.3      5.70 ns
+ff_hot_rc_high  8.84         7.4       0.56 ns
+==============  ===========  ========  ===============
+
+At ff_hot_rc_high the post refused the run ("plates move 0.555 ns after PH1, outside 1 to 4
+ns"). The three runs at 1.62 V would have been refused too, had ngspice finished them. Only
+ff_cold fits the table, and it read 0.067%. Among the crossings, the ``transfer`` row can
+therefore judge ff_cold alone. The plate times would have to follow the edges of each corner,
+for example from a short run of the phase generator ahead of the deck, or from a table keyed on
+process, temperature and capacitor corner as well as supply. The deck is unchanged.
+
+Switch stress at the fast crossings
+-----------------------------------
+
+At ff_hot_rc_high ``stress`` read 1.986 V, gate to drain of xtop in the PH2 switch of the
+negative pin, which is the open figure of the row at ff_hot. At ff_cold it read 1.991 V, gate to
+source of xpgstart in the PH1 switch of the negative pin. About 1 ns after PH1 rises, while the
+switch gate rises from 0.3 to 1.1 V and the pin dips by about 15 mV, BOT swings from 11 mV above
+to 16 mV below VSSA, and CKF is already at 1.975 V. This is the turn-on dip of BOT described in
+the stress notes above, on the kept cell and without any change to it. The phase lines also
+overshoot more when cold (PH1B and PH2B reach up to 2.016 V at ff_cold and 2.007 V at
+ff_hot_rc_high), although the worst moment is not on an overshoot. The crossings at 1.62 V read
+1.635 to 1.747 V. The cause recorded for the row stands. With a limit equal to the highest
+supply, a device with one terminal on each rail has no margin. Nothing was changed.
+
+Sleep bench missing the sequencer netlist
+-----------------------------------------
+
+``benches/sleep.sp`` includes ``build/seq/sunwake_seq_gates.spice``, which ``make seq-gates``
+builds, but the ``crossings`` target does not depend on it as ``system`` depends on ``seq``.
+The worktree had no ``build/`` when the sweep started, so signoff found no such file when it
+read the decks, and the row is an error in the record with no run behind it. The netlist was
+built with ``make seq-gates`` while the sweep ran, too late for it. The bench was then run alone
+at the five crossings (``signoff sim benches/sweeps/crossings.toml sleep``, 537 s on three
+cores), outside the generated record. Every crossing held the row, with VALID high before PD,
+low after it, and VDDA at 194 to 255 uA in conversion. A dependency of ``crossings`` on
+``seq-gates`` would avoid this. The Makefile is unchanged.
