@@ -29,8 +29,8 @@ clean:
 
 # sixteen mismatch samples of transfer and pm at tt, and the block benches at the crossings of
 # the specification's ranges; not in CI, each writes its table into doc/sweeps
-mismatch:
+mismatch: seq
 	signoff run benches/sweeps/mismatch.toml; $(PYTHON) -m sunwake.sweeps build/signoff/sunwake-mismatch/report.json doc/sweeps/mismatch.rst
 
-crossings:
+crossings: seq
 	signoff run benches/sweeps/crossings.toml; $(PYTHON) -m sunwake.sweeps build/signoff/sunwake-crossings/report.json doc/sweeps/crossings.rst

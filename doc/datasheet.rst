@@ -154,7 +154,7 @@ with every row of the specification.
 VALID rises 11.5 us after PD falls at every corner, and by then both integrators' common modes
 and VOCM1, VOCM2 and VY are within 10 mV of their levels (from 7.6 us at tt, 9.1 us at ss_cold and
 7.6 us at ff_hot). The charge-transfer limit applies to the extracted first-integrator core, which
-reads 0.866% at tt and is not met yet.
+reads 0.385%, 0.984% and 0.284% at tt, ss_cold and ff_hot and is not met yet.
 
 The peak SNDR of the specification (80 dB at the worst corner) comes from the behavioural model,
 which is not built yet, so no SNDR is given here.

@@ -155,7 +155,8 @@ figures below come from ``signoff sim`` runs of this landing's cells on
        the pair's gate-to-drain charge. Cross-coupled neutralization devices
        of twice the pair's overlap bring it to 0.012%, 0.074% and 0.124% in
        the CI run of commit bdbbd79 (doc/failures). On the extracted core it
-       reads 0.866% at tt, which is open.
+       reads 0.385%, 0.984% and 0.284% (CI run of commit 421fe66),
+       which is open (doc/failures/layout.rst).
      - transfer and int2 at every corner.
    * - R2
      - With the phases stopped during the bias wait the OTA inputs float and

@@ -414,5 +414,5 @@ read the decks, and the row is an error in the record with no run behind it. The
 built with ``make seq-gates`` while the sweep ran, too late for it. The bench was then run alone
 at the five crossings (``signoff sim benches/sweeps/crossings.toml sleep``, 537 s on three
 cores), outside the generated record. Every crossing held the row, with VALID high before PD,
-low after it, and VDDA at 194 to 255 uA in conversion. A dependency of ``crossings`` on
-``seq-gates`` would avoid this. The Makefile is unchanged.
+low after it, and VDDA at 194 to 255 uA in conversion. The ``crossings`` and ``mismatch``
+targets now depend on ``seq``, as ``system`` does.

@@ -33,7 +33,7 @@ below the table.
 | conversion_mismatch | the same, 4 mismatch samples at tt, % (`system`) | 2 | 0 | | | met; the samples drew 345 to 410 uW |
 | wake | PD release to VALID with the loop converting, us (`system`) | 20 | 11.50 | 11.50 | 11.50 | met |
 | active_power | supplies and references during conversion, uW (`system`) | 400 (tt) | 387.7 | 247.4 | 577.8 | met at tt, 3.1% margin |
-| transfer | first-integrator charge-transfer error, % (`transfer`) | 0.15 | 0.012 | 0.074 | 0.124 | met on the schematic; 0.866% at tt on the extracted core |
+| transfer | first-integrator charge-transfer error, % (`transfer`) | 0.15 | 0.012 | 0.074 | 0.124 | met on the schematic; 0.385%, 0.984% and 0.284% on the extracted core |
 | sleep | supply current after PD, uA (`sleep`) | 2 (ff_hot) | | | 0.65 | met, after 275 uA of VDDA in conversion |
 | pm_int1 | phase margin, first OTA, degrees (`pm`) | 55 | 91.1 | 91.7 | 90.9 | met |
 | pm_int2 | phase margin, second OTA, degrees (`pm`) | 55 | 90.3 | 91.9 | 90.3 | met |
@@ -56,10 +56,11 @@ bias cell's unloaded levels. Every level is within 10 mV from 7.6 us after PD re
 9.1 us at ss_cold and from 7.6 us at ff_hot, before VALID at 11.5 us.
 
 The drawn first-integrator core (`layout/sunwake_int1.tcl`, `doc/layout_int1.png`) passes DRC in
-the kit's KLayout deck and Magic's full rules, and LVS, and covers 151,400 um2 (run of
-`signoff run signoff/sunwake_int1.toml --only drc,lvs,pex,lock,faults` on commit d7126e7). On its
-extracted netlist `transfer` reads 0.866% at tt, against 0.012% on the schematic, and the cause is
-not found yet (`doc/failures`). The whole-macro benches therefore still simulate the schematic.
+the kit's KLayout deck and Magic's full rules, and LVS, and covers 151,400 um2. On its extracted
+netlist `transfer` reads 0.385%, 0.984% and 0.284% at tt, ss_cold and ff_hot, against 0.012%,
+0.074% and 0.124% on the schematic (CI run of commit 421fe66). The loop settles too slowly on the
+wiring capacitance, and the TA plates reach X and F (`doc/failures/layout.rst`). The whole-macro
+benches therefore still simulate the schematic.
 
 What is still open is listed in `signoff/pending`. The behavioural model, the sequencer flow and
 the model and logic faults are not built yet.
@@ -96,7 +97,9 @@ netlist and the planted layout fault), and its log is printed last. `make layout
 
 Two sweeps are not in CI: `make mismatch` (sixteen mismatch samples of `transfer` and `pm` at tt)
 and `make crossings` (the block benches at the crossings of the specification's ranges). Each
-writes its table into `doc/sweeps/`.
+writes its table into `doc/sweeps/`. The first crossings run met `pm`, `cmfb` and `bias` at all
+five crossings. `transfer` gave a figure only at ff_cold, because its deck takes its plate times
+from the supply alone, and `stress` read up to 1.991 V (`doc/failures/integrators.rst`).
 
 ## Sign-off
 
