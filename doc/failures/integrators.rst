@@ -307,18 +307,91 @@ ss_cold with the second integrator settled at release (scratch run e6).
 First mismatch sweep
 --------------------
 
-The first run of ``make mismatch`` (``doc/sweeps/mismatch.rst``, cells of commit 03f837c) failed.
-The sweep configuration then included the specification's limits, so every row without a bench
-in the sweep failed as well, and the sixteen samples, run at low priority beside other benches,
-ran into the 30-minute time-out: 13 of 16 ``transfer`` samples gave no value, and the three that
-finished read 0.024%, 0.036% and 0.036%. Of the ``pm``
-samples, 10 of 16 were refused by the post script, because the first loop's gain starts at
--176 degrees at 10 kHz, that is, the operating point under mismatch does not give negative
-feedback. The six samples that gave values read 91.2 to 92.9 degrees for the first loop and 63.4
-to 68.0 degrees for the buffers. Whether the refusal is the
-bench's operating point (the integrators have no DC path, and an offset can rail the outputs in
-``op``) or the loop was not found before this landing. The configuration now has its own tt
-corner and a longer time-out, and the sweep stays open in ``signoff/pending``.
+The first run of ``make mismatch`` (cells of commit 03f837c) failed. The sweep configuration then
+included the specification's limits, so every row without a bench in the sweep failed as well, and
+the ``pm`` rows were judged at the three sign-off corners beside the sample rows. The sixteen
+samples, run at low priority beside other benches, ran into the 30-minute time-out: 13 of 16
+``transfer`` samples gave no value, and the three that finished read 0.024%, 0.036% and 0.036%. The
+``pm`` post refused 10 of 16 samples, because the first loop's gain started at -176 degrees at 10
+kHz. The six samples that gave values read 91.2 to 92.9 degrees for the first loop and 63.4 to 68.0
+degrees for the buffers. The configuration now has its own tt corner, no specification limits and
+patience = 4, so each run may take 120 minutes.
+
+Loop-gain samples refused by a one-sided probe read-out
+-------------------------------------------------------
+
+We reran the ``pm`` bench of the sweep on commit c025d33 (``signoff sim benches/sweeps/mismatch.toml
+pm --samples 16``, three cores). The post refused the same ten samples (3, 4, 5, 6, 7, 9, 11, 12, 13
+and 14), each with one loop or both starting between -161 and -180 degrees at 10 kHz. The seeds are
+fixed, so a sample's deck from that run reproduces its figures when ngspice is started with the
+``.spiceinit`` that signoff writes (``set ngbehavior=hsa``). Without it the same deck gives other
+figures.
+
+The operating points of the refused samples are ordinary. Nothing has railed, the common mode is at
+VOCM1 and the CMFB node sits on VBN:
+
+=================  ========  ========  ========
+Node, V            sample 1  sample 3  sample 5
+=================  ========  ========  ========
+pm verdict         accepted  refused   refused
+V1P                0.366     0.451     0.433
+V1N                0.398     0.344     0.350
+VOCM1              0.386     0.402     0.396
+CMFB               0.579     0.585     0.575
+VBN                0.578     0.585     0.575
+TAIL               1.326     1.317     1.319
+YP and YN          0.209     0.189     0.206
+VY                 0.210     0.190     0.207
+V2P                0.186     0.250     0.300
+V2N                0.278     0.211     0.187
+=================  ========  ========  ========
+
+The differential output is the amplifier's offset times its open-loop gain, because C_F gives no DC
+feedback in the bench. The loads keep 4.8 to 6.3 uS and the pair 1.8 to 2.3 uS of output
+conductance, so the amplifier has not turned into a latch either.
+
+The fault is in the read-out of the probe. ``benches/pm.sp`` injects on both sides in opposite
+phase, but its LOOP PROBES lines keep the P side alone (``v(xint1.ypa)`` and ``i(v.xint1.vloopp)``,
+and likewise for the second loop). With matched halves the P side carries exactly the differential
+half, and the nominal deck reads 91.2 degrees either way. Under mismatch, part of the injection
+reaches the amplifier inputs as common mode. The differential loop shrinks the differential half at
+the probe by its own gain, but nothing of that strength holds the common mode of the Y nodes, which
+see only C_H, the gates and 1 Gohm to VY. With 1 V injected, the differential half at YPA is 10.3 to
+10.7 mV in every sample, while the common mode ranges from +5 to -36 mV (-17 mV in sample 3, so YPA
+reads -6.5 mV). Whenever the common mode outweighs the differential half, the P side changes sign
+and the Tian formula returns a gain near -180 degrees. The accepted samples are skewed too (sample
+13's second loop reads 103.4 degrees on the P side).
+
+We added the N-side vectors to scratch copies of the sixteen decks and formed (P - N) / 2 of each of
+the four probe quantities. Every sample then starts at -2 to -6 degrees:
+
+======================  =================  =================
+Loop                    margin, degrees    crossover, MHz
+======================  =================  =================
+first integrator        91.1 to 91.4       10.3 to 12.4
+second integrator       90.2 to 90.9       11.0 to 14.8
+======================  =================  =================
+
+The fix belongs in the deck, which is unchanged. Each of the eight vectors should be the
+differential half, for example ``let int1_va = (ac1.v(xint1.ypa) - ac1.v(xint1.yna)) / 2`` and ``let
+int1_ia = (ac1.i(v.xint1.vloopp) - ac1.i(v.xint1.vloopn)) / 2``. The post and ``sunwake/measure.py``
+need no change, and the refusal in ``phase_margin`` did its job. The buffer probes are single-ended
+and not affected.
+
+Transfer time-outs
+------------------
+
+The ``transfer`` deck of sample 1, as signoff wrote it, ran alone under ngspice with the same
+start-up file in 7.4 minutes on cores shared with the sweep and CI. It took 115,365 points at a
+median step of 0.2 ns, the smallest step between 7.4 and 7.6 us was 0.18 ps, and the post read
+0.0195% with the plates 2.09 and 1.94 ns after PH1 and PH2. The nominal deck, run beside it, kept
+the same pace up to 10 us, where it was stopped. The time-outs of the first run were therefore
+sixteen runs sharing the cores with other benches against a 30-minute limit, and not a crawl of the
+circuit.
+
+The "Timestep too small" stop at the step-table breakpoint (7.521875 us) seen at the 1.62 V
+crossings is a different failure. It ends a run with an error within minutes, and sample 1 at tt
+passed that breakpoint without trouble.
 
 First crossings sweep
 ---------------------
