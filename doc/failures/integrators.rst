@@ -393,6 +393,15 @@ The "Timestep too small" stop at the step-table breakpoint (7.521875 us) seen at
 crossings is a different failure. It ends a run with an error within minutes, and sample 1 at tt
 passed that breakpoint without trouble.
 
+Mismatch sweep on commit c025d33
+--------------------------------
+
+``make mismatch`` was then run on commit c025d33 in its own worktree, on three cores beside CI. The
+spec check took 2345 s, and its record is ``doc/sweeps/mismatch.rst``. All sixteen ``transfer``
+samples finished and read 0.014% to 0.077% (sample 9) against 0.15%, so the row passed. The two
+``pm`` rows gave no value, because the post refused samples 3, 4, 5, 6, 7, 9, 11, 12, 13 and 14 as
+described above, and they stay open until the deck reads the differential halves.
+
 First crossings sweep
 ---------------------
 
