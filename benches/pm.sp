@@ -115,14 +115,18 @@ ac dec 40 10k 2g
 
 * LOOP PROBES
 * Each loop is probed by itself: the two integrators share no differential path in PH2.
-let int1_va = ac1.v(xint1.ypa)
-let int1_ia = ac1.i(v.xint1.vloopp)
-let int1_vb = ac2.v(xint1.ypa)
-let int1_ib = ac2.i(v.xint1.vloopp)
-let int2_va = ac1.v(xint2.gpa)
-let int2_ia = ac1.i(v.xint2.vloopp)
-let int2_vb = ac2.v(xint2.gpa)
-let int2_ib = ac2.i(v.xint2.vloopp)
+* Every probe is read as the differential half, (P - N) / 2. Under mismatch the injection also
+* moves the common mode, and a one-sided read then turns the Tian loop gain by up to 180 degrees.
+let int1_va = (ac1.v(xint1.ypa) - ac1.v(xint1.yna)) / 2
+let int1_ia = (ac1.i(v.xint1.vloopp) - ac1.i(v.xint1.vloopn)) / 2
+let int1_vb = (ac2.v(xint1.ypa) - ac2.v(xint1.yna)) / 2
+let int1_ib = (ac2.i(v.xint1.vloopp) - ac2.i(v.xint1.vloopn)) / 2
+let int2_va = (ac1.v(xint2.gpa) - ac1.v(xint2.gna)) / 2
+let int2_ia = (ac1.i(v.xint2.vloopp) - ac1.i(v.xint2.vloopn)) / 2
+let int2_vb = (ac2.v(xint2.gpa) - ac2.v(xint2.gna)) / 2
+let int2_ib = (ac2.i(v.xint2.vloopp) - ac2.i(v.xint2.vloopn)) / 2
+settype voltage int1_va int1_vb int2_va int2_vb
+settype current int1_ia int1_ib int2_ia int2_ib
 write pm_int_ac.raw int1_va int1_ia int1_vb int1_ib int2_va int2_ia int2_vb int2_ib
 .endc
 

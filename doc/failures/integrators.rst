@@ -372,11 +372,13 @@ first integrator        91.1 to 91.4       10.3 to 12.4
 second integrator       90.2 to 90.9       11.0 to 14.8
 ======================  =================  =================
 
-The fix belongs in the deck, which is unchanged. Each of the eight vectors should be the
-differential half, for example ``let int1_va = (ac1.v(xint1.ypa) - ac1.v(xint1.yna)) / 2`` and ``let
-int1_ia = (ac1.i(v.xint1.vloopp) - ac1.i(v.xint1.vloopn)) / 2``. The post and ``sunwake/measure.py``
-need no change, and the refusal in ``phase_margin`` did its job. The buffer probes are single-ended
-and not affected.
+Each of the eight vectors of the deck is now the differential half, for example ``let int1_va =
+(ac1.v(xint1.ypa) - ac1.v(xint1.yna)) / 2``, typed back to a voltage or a current so that the post
+finds them. The post and ``sunwake/measure.py`` are unchanged, and the refusal in ``phase_margin``
+did its job. The buffer probes are single-ended and not affected. With the mended deck, ``signoff
+sim benches/sweeps/mismatch.toml pm --samples 16`` met both rows in every sample, 91.08 to 91.38
+degrees for the first loop and 90.19 to 90.86 degrees for the second, and ``signoff sim
+signoff/sunwake.toml pm --corner tt`` read 91.16 and 90.34 degrees as before.
 
 Transfer time-outs
 ------------------
@@ -400,7 +402,8 @@ Mismatch sweep on commit c025d33
 spec check took 2345 s, and its record is ``doc/sweeps/mismatch.rst``. All sixteen ``transfer``
 samples finished and read 0.014% to 0.077% (sample 9) against 0.15%, so the row passed. The two
 ``pm`` rows gave no value, because the post refused samples 3, 4, 5, 6, 7, 9, 11, 12, 13 and 14 as
-described above, and they stay open until the deck reads the differential halves.
+described above. The deck has since been mended (see above), and the record is not yet renewed
+with a whole sweep.
 
 First crossings sweep
 ---------------------
