@@ -83,8 +83,8 @@ first DAC state after reset is D = 0.
 Performance
 -----------
 
-The figures below come from the transistor schematic in ngspice (junction areas and estimated
-wire loads), printed by the CI run of commit bdbbd79 on 2026-12-24. The README holds the same run
+The figures below come from the transistor schematic in ngspice (junction areas, no wire
+loads), printed by the CI run of commit ad2b3d2 on 2026-12-24. The README holds the same run
 with every row of the specification.
 
 .. list-table::
@@ -100,7 +100,7 @@ with every row of the specification.
      - DC input at +0.5 FS, 256 bits after VALID
      - 0.78%
      - 0.78%
-     - 0.78%
+     - 0%
      - 2%
    * - Wake-up time
      - PD falling to VALID rising with the loop converting, bias from a zero state
@@ -110,9 +110,9 @@ with every row of the specification.
      - 20 us
    * - Active power
      - supplies and references, converting
-     - 388 uW
+     - 387 uW
      - 247 uW
-     - 578 uW
+     - 577 uW
      - 400 uW at tt
    * - Sleep current
      - PD high, supplies only, entered from conversion
@@ -122,13 +122,13 @@ with every row of the specification.
      - 2 uA at ff_hot
    * - Charge-transfer error, first integrator
      - schematic on the macro's bias and phases (the limit applies to the extracted layout)
-     - 0.012%
-     - 0.074%
-     - 0.124%
+     - 0.015%
+     - 0.063%
+     - 0.134%
      - 0.15%
    * - Phase margin, first and second OTA
      - integrating phase
-     - 91.1, 90.3 deg
+     - 91.2, 90.3 deg
      - 91.7, 91.9 deg
      - 90.9, 90.3 deg
      - 55 deg
@@ -153,7 +153,7 @@ with every row of the specification.
 
 VALID rises 11.5 us after PD falls at every corner, and by then both integrators' common modes
 and VOCM1, VOCM2 and VY are within 10 mV of their levels (from 7.6 us at tt, 9.1 us at ss_cold and
-7.6 us at ff_hot). The charge-transfer limit applies to the extracted first-integrator core, which
+2.5 us at ff_hot). The charge-transfer limit applies to the extracted first-integrator core, which
 reads 0.385%, 0.984% and 0.284% at tt, ss_cold and ff_hot and is not met yet.
 
 The peak SNDR of the specification (80 dB at the worst corner) comes from the behavioural model,
