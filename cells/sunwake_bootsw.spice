@@ -6,6 +6,30 @@
 * well, so its gate at VDDA faces IN and not VSSA while the switch is on.
 xsw IN GATE OUT BOT sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 1.5 pF in a few ns
 
+* ISOLATED WELL
+* The deep n-well ties to VDDA through its n-well ring. BOT never rises above the input range
+* (1.4 V at most), so the p-well junction stays reversed, and the well's capacitance to the
+* substrate lands on the supply rather than on TOP, where it would cost boost. The PMOS n-well on
+* TOP is therefore drawn apart from the ring.
+* Sizes are those of a 4 um by 8 um p-well that holds xsw as one finger, xfollow, xpgstart,
+* xpghold and the BOT tap. The deep n-well encloses it by 1.03 um, and the ring reaches 0.4 um
+* beyond the deep n-well (61 um2, 36 um outer edge).
+dpwell BOT VDDA sunwake_pw2dn area=32 pj=24
+xdnwell VSSA VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=61 perim=36
+
+* P-WELL JUNCTION MODEL
+* The kit's combined pw2dn card with rs = 0, as in the kit's own pw2dn_noresistor model. The
+* combined card gives rs = 900e-12 ohm, which ngspice divides by the area in um2, and the internal
+* node that this leaves about 30 pOhm from BOT stops every run with "Timestep too small" at the
+* first fast edge on BOT (591 ns into the stress bench at ff_hot).
+.model sunwake_pw2dn d level=3 tlevc=1
++ cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
++ cjsw={3.743e-010*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348
++ cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675
++ js=1.4693e-017 jsw=7.41e-018 n=1.0791 rs=0 ik={2.08e-009/1e-12}
++ bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106 eg=1.17 xti=3.0 tref=30
++ gap1=0.000473 gap2=1110
+
 * BOOT CAPACITOR
 xcboot TOP BOT sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF, boosts the gate by about 1.3 V at ff_hot
 

@@ -1,5 +1,6 @@
 """Worst voltage across any two terminals of the sampling switch's devices, from the stress bench."""
 
+import collections
 import os
 import sys
 from pathlib import Path
@@ -54,31 +55,47 @@ def node_wave(waves, net, instance=None):
         raise measure.MeasureError(f"the raw file has no v({name})") from None
 
 
+Worst = collections.namedtuple("Worst", "volts where time terminals")
+
+
 def worst(waves, ports, cell_devices, placed, start=0.0):
     """Largest |V| between terminal pairs over every device of every instance after start.
 
-    Returns (volts, "instance.device pair") of the worst one.
+    Returns a Worst: volts, "instance.device pair", the moment in s, and the pair's two
+    terminals as (node, volts) at that moment, node being the saved vector's name.
     """
     time = np.asarray(waves["time"], dtype=float)
     keep = time >= start
     if np.count_nonzero(keep) < 2:
         raise measure.MeasureError("the run ends before the judged window")
-    best, where = -1.0, None
+    found = None
     for instance, nets in placed.items():
         if len(nets) != len(ports):
             raise measure.MeasureError(f"{instance} has {len(nets)} nets for {len(ports)} ports")
         outer = dict(zip(ports, nets))
         for device, terminals, _ in cell_devices:
-            volts = []
+            nodes, volts = [], []
             for terminal in terminals:
-                wave = node_wave(waves, outer[terminal]) if terminal in outer else node_wave(waves, terminal, instance)
+                if terminal in outer:
+                    node, wave = outer[terminal], node_wave(waves, outer[terminal])
+                else:
+                    node, wave = f"{instance}.{terminal}", node_wave(waves, terminal, instance)
+                nodes.append(node)
                 volts.append(np.zeros_like(time) if wave is None else np.asarray(wave, dtype=float))
             measure._checked(time, *volts)
             for pair, first, second in PAIRS:
-                value = float(np.max(np.abs(volts[first][keep] - volts[second][keep])))
-                if value > best:
-                    best, where = value, f"{instance}.{device} {pair}"
-    return best, where
+                across = np.where(keep, np.abs(volts[first] - volts[second]), -1.0)
+                index = int(np.argmax(across))
+                if found is None or across[index] > found.volts:
+                    ends = tuple((nodes[one], float(volts[one][index])) for one in (first, second))
+                    found = Worst(float(across[index]), f"{instance}.{device} {pair}", float(time[index]), ends)
+    return found
+
+
+def describe(found):
+    """One line on the worst pair, with no "name = value" in it, so that it is not taken for a figure."""
+    ends = " and ".join(f"{node} at {volts:.5f} V" for node, volts in found.terminals)
+    return f"stress: worst at {found.where}, {found.time * 1e9:.3f} ns, {ends}"
 
 
 def tracking_mv(waves, pairs, lead=1e-9, start=0.0):
@@ -112,12 +129,12 @@ def main():
         ports, cell_devices = devices(Path(CELL).read_text())
         placed = instances(Path(DECK).read_text(), "sunwake_bootsw")
         waves = rawfile.read(folder / RAW)
-        volts, where = worst(waves, ports, cell_devices, placed, START)
+        found = worst(waves, ports, cell_devices, placed, START)
         settle = tracking_mv(waves, TRACKED, start=START)
     except (measure.MeasureError, rawfile.RawError, KeyError, OSError) as error:
         sys.exit(f"stress: {error}")
-    print(f"stress: worst at {where}")
-    print(f"stress_v = {volts:.6g}")
+    print(describe(found))
+    print(f"stress_v = {found.volts:.6g}")
     print(f"track_mv = {settle:.6g}")
 
 

@@ -40,9 +40,37 @@ def test_cell_and_deck_are_read():
 def test_worst_pair_with_a_known_answer():
     data = waves()
     # xtwo's pull-up: gate CK at 0, bulk and source VDDA at 1.8, so 1.8 V both ways
-    assert judge(data) == (pytest.approx(1.8), "xone.xpull gs")
+    found = judge(data)
+    assert (found.volts, found.where) == (pytest.approx(1.8), "xone.xpull gs")
     data["v(xtwo.gate)"][50] = 3.5  # one point, 3.5 V gate to ground bulk
-    assert judge(data) == (pytest.approx(3.5), "xtwo.xpass gb")
+    found = judge(data)
+    assert (found.volts, found.where) == (pytest.approx(3.5), "xtwo.xpass gb")
+    assert found.time == pytest.approx(0.5e-6)
+    assert found.terminals == (("xtwo.gate", pytest.approx(3.5)), ("0", 0.0))
+
+
+def test_moment_and_terminals_of_the_worst_pair():
+    data = waves()
+    data["v(xone.gate)"][20] = -0.1  # pull-up drain to source 1.9 V, not worst
+    data["v(xone.gate)"][70] = 1.95  # pass gate to bulk 1.95 V, not worst
+    data["v(xtwo.gate)"][30] = -0.25  # pull-up drain to source 2.05 V
+    found = judge(data)
+    assert found.where == "xtwo.xpull ds"
+    assert found.volts == pytest.approx(2.05)
+    assert found.time == pytest.approx(0.3e-6)
+    assert found.terminals == (("xtwo.gate", pytest.approx(-0.25)), ("vdda", pytest.approx(1.8)))
+    data["v(vdda)"][80] = 2.2  # a larger one later on the shared supply, first met on xone
+    found = judge(data)
+    assert (found.where, found.volts, found.time) == ("xone.xpull gs", pytest.approx(2.2), pytest.approx(0.8e-6))
+    assert found.terminals == (("ck", 0.0), ("vdda", pytest.approx(2.2)))
+
+
+def test_the_worst_line_is_not_read_as_a_figure():
+    found = stress.Worst(1.98628, "xsample_an.xtop gd", 1371.383e-9, (("xsample_an.pg", 1.98436), ("xsample_an.gate", -0.00192)))
+    line = stress.describe(found)
+    assert line == ("stress: worst at xsample_an.xtop gd, 1371.383 ns, "
+                    "xsample_an.pg at 1.98436 V and xsample_an.gate at -0.00192 V")
+    assert "=" not in line
 
 
 @pytest.mark.parametrize("gate, drain, expected, where", [
@@ -52,16 +80,18 @@ def test_both_orders_of_unequal_values(gate, drain, expected, where):
     time = np.linspace(0, 1e-6, 11)
     data = {"time": time, "v(a)": np.full_like(time, drain), "v(xone.gate)": np.full_like(time, gate)}
     ports, devices = stress.devices(cell)
-    volts, found = stress.worst(data, ports, devices, {"xone": ["a", "0"]})
-    assert volts == pytest.approx(expected)
-    assert found == f"xone.xpass {where}"
+    found = stress.worst(data, ports, devices, {"xone": ["a", "0"]})
+    assert found.volts == pytest.approx(expected)
+    assert found.where == f"xone.xpass {where}"
 
 
 def test_window_excludes_early_points():
     data = waves()
     data["v(xone.gate)"][:10] = 4.0
-    assert judge(data)[0] == pytest.approx(4.0)
-    assert judge(data, start=0.2e-6)[0] == pytest.approx(1.8)
+    assert judge(data).volts == pytest.approx(4.0)
+    found = judge(data, start=0.2e-6)
+    assert found.volts == pytest.approx(1.8)
+    assert found.time >= 0.2e-6
 
 
 def test_a_missing_node_fails():

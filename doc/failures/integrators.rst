@@ -489,6 +489,66 @@ ff_hot_rc_high), although the worst moment is not on an overshoot. The crossings
 1.635 to 1.747 V. The cause recorded for the row stands. With a limit equal to the highest
 supply, a device with one terminal on each rail has no margin. Nothing was changed.
 
+Where the switch stress comes from
+----------------------------------
+
+The switch cell had no junction for its isolated p-well. BOT now has the p-well to deep n-well
+junction, and the deep n-well has its junction to the substrate. The deep n-well is tied to VDDA
+through its n-well ring, because BOT never rises above 1.4 V and the substrate capacitance of the
+well then sits on the supply and not on TOP. The sizes are those of a 4 um by 8 um p-well holding
+xsw, xfollow, xpgstart, xpghold and the BOT tap. The junctions moved the readings by less than
+0.4 mV, so they are not a cause:
+
+===========  =========  ==========  ========================================================
+Corner       before, V  after, V    worst pair after the change
+===========  =========  ==========  ========================================================
+ff_hot       1.98629    1.98628     xtop gate to drain (PG at 1.98436 V, gate at -1.92 mV)
+ff_cold      1.99097    1.99089     xpgstart gate to source (CKF at 1.97461 V, BOT at -16.3 mV)
+tt           1.82441    1.82410     xpgstart gate to source (CKF at 1.79376 V, BOT at -30.3 mV)
+===========  =========  ==========  ========================================================
+
+The ``stress`` post now prints the moment of the worst pair and its two terminal voltages, which
+is where these figures come from. The tracking error one nanosecond before each phase falls did
+not move (0.015 mV at ff_hot and 0.29 mV at tt). The whole macro at tt (``system``) read a mean
+error of 0.78%, 387.2 uW and a wake time of 11.50 us with the junctions, the same figures as the
+CI run without them.
+
+Two mechanisms set the figure, and which one wins depends on the corner:
+
+- At ff_hot the worst moment is the turn-on of the two PH2 switches, 13 ps before PH2 crosses
+  mid-supply. CKF has reached 0.43 V and xpgstart has no channel yet, so its gate capacitance
+  lifts PG 4.4 mV above VDDA while only the 0.5 um xpgoff holds PG to TOP. At the same moment
+  CKBF falls through the gate of xmidoff and pulls MID, and through xgateoff the switch gate, to
+  1.9 mV below VSSA. The 6.3 mV over VDDA then sits across xtop, xpgoff and xpghold, which all
+  have PG against the gate. PG falls once xpgstart conducts.
+- At ff_cold and at tt the worst moment comes about 0.93 ns after PH1 rises, in the PH1 switch of
+  the negative pin (0.4 V input). The switch gate is rising fastest (1.0 to 1.15 V), and its
+  charge leaves TOP through the boot capacitor, so the same current must enter BOT. It is drawn
+  from VSSA through xbotdis, whose gate CKBF is already down to 0.86 V (ff_cold) or 0.87 V (tt),
+  before xfollow takes BOT over from the pin. BOT dips 16.3 mV (ff_cold) or 30.3 mV (tt) below
+  VSSA while CKF is within 5 to 6 mV of VDDA, and xpgstart has CKF on its gate and BOT on its
+  source and bulk. The dip is larger at tt, but the supply is lower.
+
+The phase lines add under 1 mV, since CKBF reaches 1.981 V at both fast corners, and the 5 to
+10 mV above that comes from the switch itself. The CKF kick to 2.012 V (2.021 V before the
+junctions) comes while the switch is on and BOT follows the 1.4 V input, so xpgstart sees only
+about 0.6 V then and it is never the worst pair.
+
+Nothing in the switch was changed for the row, which stays open. Meeting it would take a hold on
+PG that outlasts the CKF edge, BOT held until xfollow has taken over, and phase lines that stay
+within the rails, since the limit equals the highest supply.
+
+The combined kit models give the p-well to deep n-well diode a series resistance of 900e-12 ohm,
+which ngspice divides by the area in um2. With the resulting 28 pOhm, the diode current is
+resolved only in steps of about 4 uA (it reads zero at 0.5 V forward, where the junction carries
+25 nA), and the first run at ff_hot stopped with "Timestep too small" at 591 ns, as the PH2
+switch on the positive pin settled. A bare diode driven through 5 kOhm by a 50 ps edge stops the
+same way in a scratch deck, and runs through with rs = 0. The cell therefore carries a local
+copy of the kit's card with rs = 0, as the kit's own noresistor variant of this diode has. Its
+capacitance equals that of the kit's card to four digits at -40, 27 and 85 C (15.75 fF at 1 V
+reverse at tt). The deep n-well to substrate diode keeps the kit's own subcircuit, since both its
+ends are on supplies.
+
 Sleep bench missing the sequencer netlist
 -----------------------------------------
 
