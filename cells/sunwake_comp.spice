@@ -20,13 +20,23 @@ xrp2 XN CKB VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xro1 OUTP CKB VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 xro2 OUTN CKB VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
+* FIRST STROBE MASK
+* The strobe in the cycle that RST falls reads the second integrator still at zero, so its
+* offset would pick the first DAC level. The latch stays cleared through that strobe: ARMED
+* rises as it ends, and RUN follows through a delay cell once the StrongARM outputs have been
+* reset, so the mask lifts while CK is low. Lifting it at the next rising CK moved a 1 mV
+* decision, because CLEAR then switched while the StrongARM regenerated.
+xrstinv RST VSSD VSSD VDDD VDDD RSTB sky130_fd_sc_hd__inv_1
+xarmed CK VDDD RSTB VSSD VSSD VDDD VDDD ARMED sky130_fd_sc_hd__dfrtn_1
+xrun ARMED VSSD VSSD VDDD VDDD RUN sky130_fd_sc_hd__dlygate4sd3_1
+xruninv RUN VSSD VSSD VDDD VDDD HOLD sky130_fd_sc_hd__inv_1
+
 * SR LATCH
-* RST forces the reset input and masks the set input, so Q = 0 and QB = 1 whatever the StrongARM does.
+* HOLD forces the reset input and masks the set input, so Q = 0 and QB = 1 whatever the StrongARM does.
 xoutpinv OUTP VSSD VSSD VDDD VDDD OUTPB sky130_fd_sc_hd__inv_1
 xoutninv OUTN VSSD VSSD VDDD VDDD OUTNB sky130_fd_sc_hd__inv_1
-xrstinv RST VSSD VSSD VDDD VDDD RSTB sky130_fd_sc_hd__inv_1
-xset OUTNB RST VSSD VSSD VDDD VDDD SET sky130_fd_sc_hd__nor2_1
-xclear OUTPB RSTB VSSD VSSD VDDD VDDD CLEAR sky130_fd_sc_hd__nand2_1
+xset OUTNB HOLD VSSD VSSD VDDD VDDD SET sky130_fd_sc_hd__nor2_1
+xclear OUTPB RUN VSSD VSSD VDDD VDDD CLEAR sky130_fd_sc_hd__nand2_1
 xlatchq CLEAR QB VSSD VSSD VDDD VDDD Q sky130_fd_sc_hd__nor2_2
 xlatchqb SET Q VSSD VSSD VDDD VDDD QB sky130_fd_sc_hd__nor2_2
 
@@ -44,6 +54,9 @@ cw_outpb OUTPB VSSD 2f
 cw_outnb OUTNB VSSD 2f
 cw_rst RST VSSD 5f
 cw_rstb RSTB VSSD 2f
+cw_armed ARMED VSSD 2f
+cw_run RUN VSSD 2f
+cw_hold HOLD VSSD 2f
 cw_set SET VSSD 2f
 cw_clear CLEAR VSSD 2f
 cw_q Q VSSD 5f

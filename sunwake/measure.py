@@ -123,6 +123,34 @@ def dac_margins_ns(time, ph1, ph2, d, vdd, start=-np.inf):
     return opened * 1e9, closed * 1e9
 
 
+def dac_levels(time, v1, rst, ph2, vdd, count, smallest=0.01):
+    """DAC level of each of the first count PH2 phases after RST falls, from the sign of V1's step.
+
+    The first integrator predicts in PH1 and settles in PH2, so a cycle's step is V1's change
+    from the end of the PH2 before it to the end of its own PH2. With a positive input below
+    full scale, V1 rises in a cycle that integrates y = -1 and falls in one that integrates
+    y = +1, so each level is minus the sign of that step. A step smaller than smallest (V)
+    decides nothing and fails the measurement.
+    """
+    time, v1, rst, ph2 = _checked(time, v1, rst, ph2)
+    release = first_crossing(time, rst, vdd / 2, rising=False, what="RST")
+    rises = crossings(time, ph2, vdd / 2, rising=True)
+    falls = crossings(time, ph2, vdd / 2, rising=False)
+    rises = rises[rises > release][:count]
+    if rises.size < count:
+        raise MeasureError(f"only {rises.size} PH2 phases after RST falls, {count} needed")
+    levels = []
+    for rise in rises:
+        before, after = falls[falls < rise], falls[falls > rise]
+        if not before.size or not after.size:
+            raise MeasureError("a PH2 phase after RST falls has no PH2 before it or no end in the run")
+        step = np.interp(after[0], time, v1) - np.interp(before[-1], time, v1)
+        if abs(step) < smallest:
+            raise MeasureError(f"V1 moves only {step * 1e3:.2f} mV in a cycle after RST falls")
+        levels.append(-1 if step > 0 else 1)
+    return levels
+
+
 def cycle_moments(time, clk, vdd, after, lead):
     """One sampling moment a cycle, lead before each rising clock edge, from after on."""
     edges = crossings(time, clk, vdd / 2)

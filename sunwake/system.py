@@ -25,7 +25,7 @@ UNLOADED_STOP = 12e-6           # the bias cell alone, enabled at 1 us, read at 
 
 SAVED = ["v(pd)", "v(clk)", "v(valid)", "v(dout)", "v(xdut.ph1)", "v(xdut.ph2)", "v(xdut.d)",
          "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.v2p)", "v(xdut.v2n)", "v(xdut.vocm1)", "v(xdut.vocm2)",
-         "v(xdut.vy)", "i(vdda)", "i(vddd)", "i(vrefp_src)", "i(vrefn_src)"]
+         "v(xdut.vy)", "v(xdut.rst)", "i(vdda)", "i(vddd)", "i(vrefp_src)", "i(vrefn_src)"]
 
 # level: (waveform, the bias cell's unloaded output that it must reach)
 LEVELS = {
@@ -143,6 +143,7 @@ def converting_at_valid(valid_us, settled_us, first_bits_error):
 
 def figures(waves, vdd, vrefp, vrefn, targets):
     time = waves["time"]
+    v1 = waves["v(xdut.v1p)"] - waves["v(xdut.v1n)"]
     valid = measure.wake_us(time, waves["v(pd)"], waves["v(valid)"], vdd)
     release = measure.first_crossing(time, waves["v(pd)"], vdd / 2, rising=False, what="PD")
     ready = release + valid * 1e-6
@@ -156,7 +157,7 @@ def figures(waves, vdd, vrefp, vrefn, targets):
                                      [(vrefp, waves["i(vrefp_src)"]), (vrefn, waves["i(vrefn_src)"])])
     opened, closed = measure.dac_margins_ns(time, waves["v(xdut.ph1)"], waves["v(xdut.ph2)"], waves["v(xdut.d)"], vdd, start=ready)
     inside = (time >= start) & (time <= stop)
-    v1 = waves["v(xdut.v1p)"] - waves["v(xdut.v1n)"]
+    first_levels = measure.dac_levels(time, v1, waves["v(xdut.rst)"], waves["v(xdut.ph2)"], vdd, 2)
     values = {}
     if converting_at_valid(valid, settled, first):
         values["wake_us"] = valid
@@ -169,6 +170,8 @@ def figures(waves, vdd, vrefp, vrefn, targets):
         "idda_ua": measure.average_power_uw(time, start, stop, [(1.0, waves["i(vdda)"])]),  # mean current at 1 V
         "dac_open_margin_ns": opened,
         "dac_close_margin_ns": closed,
+        "first_dac_state": first_levels[0],
+        "second_dac_state": first_levels[1],
         "v1_mean_mv": float(np.trapezoid(v1[inside], time[inside]) / (time[inside][-1] - time[inside][0]) * 1e3),
     }
     values |= {f"{name}_target_v": level for name, level in targets.items()}

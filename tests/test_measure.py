@@ -162,3 +162,43 @@ def test_nan_in_waveform_fails():
     wave = np.array([0, 1, np.nan, 1, 0])
     with pytest.raises(measure.MeasureError):
         measure.crossings(time, wave, 0.5)
+
+
+def _integrator_run(steps, release=1.0e-6, period=0.4e-6):
+    """RST falling at release, a clock-high PH1 and a clock-low PH2 in every period, and V1 that
+    makes each cycle's step in its PH1 (the prediction) and moves no more in its PH2."""
+    time = np.linspace(0, release + (len(steps) + 1) * period, 40001)
+    rst = np.where(time < release, VDD, 0.0)
+    phase = np.mod(time - release, period)
+    ph1 = VDD * ((phase > 0.05 * period) & (phase < 0.45 * period))
+    ph2 = VDD * ((phase > 0.55 * period) & (phase < 0.95 * period))
+    v1 = np.zeros_like(time)
+    for n, step in enumerate(steps):
+        start = release + n * period + 0.05 * period
+        v1 += step * np.clip((time - start) / (0.2 * period), 0, 1)
+    return time, v1, rst, ph2
+
+
+def test_dac_levels_from_step_signs_in_both_orders():
+    time, v1, rst, ph2 = _integrator_run([0.2143, -0.0714, 0.05])
+    assert measure.dac_levels(time, v1, rst, ph2, VDD, 2) == [-1, 1]
+    time, v1, rst, ph2 = _integrator_run([-0.0714, 0.2143])
+    assert measure.dac_levels(time, v1, rst, ph2, VDD, 2) == [1, -1]
+
+
+def test_dac_levels_ignore_steps_before_rst_falls():
+    time, v1, rst, ph2 = _integrator_run([0.2143, -0.0714], release=1.0e-6)
+    late_rst = np.where(time < 1.5e-6, VDD, 0.0)
+    # the first PH2 now comes before the release and is not counted
+    assert measure.dac_levels(time, v1, late_rst, ph2, VDD, 1) == [1]
+
+
+def test_dac_levels_fail_without_a_step_or_a_phase():
+    time, v1, rst, ph2 = _integrator_run([0.2143, 0.001])
+    with pytest.raises(measure.MeasureError):
+        measure.dac_levels(time, v1, rst, ph2, VDD, 2)
+    time, v1, rst, ph2 = _integrator_run([0.2143])
+    with pytest.raises(measure.MeasureError):
+        measure.dac_levels(time, v1, rst, ph2, VDD, 2)
+    with pytest.raises(measure.MeasureError):
+        measure.dac_levels(time, v1, np.full_like(time, VDD), ph2, VDD, 1)

@@ -9,7 +9,8 @@ sunwake comparator decision at 1 mV, loaded by the DAC
 vddc vddc 0 {vdd}
 
 * INPUT
-* Plus 1 mV for the reset cycles and cycle 2, then the sign alternates every cycle.
+* Plus 1 mV for the reset cycles and cycle 2, then the sign alternates every cycle. The latch
+* stays cleared through the strobe of cycle 2, the first after RST falls, so Q first rises in cycle 4.
 vinp_src inp_s 0 pwl(0 {vcm + dv / 2} {2 * period + 290n} {vcm + dv / 2} {2 * period + 291n} {vcm - dv / 2}
 + {3 * period + 290n} {vcm - dv / 2} {3 * period + 291n} {vcm + dv / 2}
 + {4 * period + 290n} {vcm + dv / 2} {4 * period + 291n} {vcm - dv / 2})
@@ -40,13 +41,14 @@ let missing = 1e30
 let vdd_v = missing
 meas tran vdd_v avg v(vddc) from=0 to=10n
 let half = 0.5 * vdd_v
-foreach name delay_rise delay_fall q_reset qb_reset q_plus q_minus idd
+foreach name delay_rise delay_fall q_reset qb_reset q_held q_plus q_minus idd
   let $name = missing
 end
 meas tran q_reset max v(q) from=50n to=0.69u
 meas tran qb_reset min v(qb) from=50n to=0.69u
-meas tran delay_rise trig v(cmp) val=$&half rise=4 targ v(q) val=$&half rise=2
-meas tran delay_fall trig v(cmp) val=$&half rise=5 targ v(q) val=$&half fall=2
+meas tran q_held max v(q) from=0.79u to=1.55u
+meas tran delay_rise trig v(cmp) val=$&half rise=4 targ v(q) val=$&half rise=1
+meas tran delay_fall trig v(cmp) val=$&half rise=5 targ v(q) val=$&half fall=1
 meas tran q_plus avg v(q) from=1.8u to=1.95u
 meas tran q_minus avg v(q) from=2.2u to=2.33u
 meas tran idd avg i(vddc) from=781.25n to=2.34375u
@@ -55,6 +57,9 @@ meas tran idd avg i(vddc) from=781.25n to=2.34375u
 if q_reset < missing and qb_reset < missing
   echo q_reset_v = $&q_reset
   echo qb_reset_v = $&qb_reset
+end
+if q_held < missing
+  echo q_held_v = $&q_held
 end
 if delay_rise < missing and delay_fall < missing
   let delay_rise_ns = delay_rise * 1e9

@@ -291,3 +291,24 @@ bench (``order_ns``), because each enable was one NAND or AND of the phase and D
 now a 3-input gate that also waits for a copy of its phase delayed by a kit inverter and a
 0.4 pF MIM. The margin is 2.61, 4.55 and 1.76 ns at tt, ss_cold and ff_hot, and the phase still
 opens the switch through one gate. The DAC's supply pins now go to VDDA and VSSA at the top level.
+
+First DAC state set by the comparator offset
+--------------------------------------------
+
+RST falls on the clock edge that also starts a strobe, so the comparator decided once while V2
+was still zero and its offset picked the first DAC level. In CI's whole-macro runs of commit
+7637622 the first cycle after RST integrated y = +1 at tt, ss_cold and ff_hot and in mismatch
+samples 1 and 3, and y = -1 in samples 2 and 4, where the loop equations and the model start
+from y = -1. The comparator now keeps its SR latch cleared through that strobe. A flop clocked
+by the falling CK (ARMED) is reset by RST and rises as the first strobe ends, and a kit delay
+cell passes it on as RUN, which lifts the mask while CK is low. The sequencer and its ports are
+unchanged. ``system`` prints ``first_dac_state`` and ``second_dac_state`` from the signs of V1's
+first two steps, and three rows hold them at -1 and +1.
+
+- The first attempt lifted the mask with a second flop on the rising CK, at the start of the
+  next strobe. CLEAR then switched while the StrongARM regenerated, and in ``comp`` at tt a
+  -1 mV input gave Q = 1. Lifting it while CK is low gives the old delays (0.99 and 0.71 ns at
+  tt) and keeps Q at 7 mV through the held strobe (``q_held_v``).
+- Run against the CI raw files of 7637622 (RST taken from the clock edge five before VALID),
+  the new measurement reads +1 at the three corners and in samples 1 and 3, so the row fails on
+  the former comparator.
