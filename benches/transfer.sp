@@ -9,13 +9,12 @@ sunwake first integrator charge transfer
 .options reltol=1e-5 abstol=1e-14 vntol=1e-7 method=gear
 
 * PHASE EDGES
-* Delay from the start of a clock edge to the 50% rise of PH1 and of PH2 in the same cycle, read
-* from the first PH1 and the PH2 after it in this deck at each corner (tt, ss_cold, ff_hot). PH1
-* waits for PH2 to fall and for the long non-overlap delay, so it rises 7 to 21 ns after the
-* clock. The supply picks the corner, and the measurement below fails the run when the edges of
-* the run disagree with these values.
-.param ph1_at={vdd < 1.7 ? 21.3n : (vdd > 1.9 ? 7.4n : 10.0n)}
-.param ph2_at={vdd < 1.7 ? 206.8n : (vdd > 1.9 ? 199.6n : 201.0n)}
+* Delay from the clock edge that starts the first PH1 to the 50% rise of that PH1 and of the PH2
+* after it. These defaults hold at tt and serve the first pass only. The control section measures
+* both edges of the macro's own phase generator in that pass and runs the main pass with the
+* measured delays, because the edges move with process, temperature and the MIM corner as well
+* as the supply.
+.param ph1_at=10.05n ph2_at=201.05n
 vph1_at ph1_at 0 {ph1_at}
 vph2_at ph2_at 0 {ph2_at}
 vfs fs 0 {vrefp-vrefn}
@@ -281,15 +280,21 @@ rfbn fbn_s fbn 500
 
 * STEP TABLE
 * Written by benches/gen/transfer_plates.py.
-* The step of each cycle, read back by the measurement.
-vstep step 0 pwl(0 0 7521.875n 0 7522.875n 0 7912.500n 0 7913.500n 0 8303.125n 0 8304.125n 0
-+ 8693.750n 0 8694.750n 0 9084.375n 0 9085.375n 0 9475.000n 0 9476.000n 0 9865.625n 0 9866.625n 0
-+ 10256.250n 0 10257.250n 0 10646.875n 0 10647.875n -2 11037.500n -2 11038.500n -0.8 11428.125n -0.8
-+ 11429.125n 0.5 11818.750n 0.5 11819.750n -0.5 12209.375n -0.5 12210.375n 1.5 12600.000n 1.5
-+ 12601.000n -1.5 12990.625n -1.5 12991.625n 2 13381.250n 2 13382.250n -2 13771.875n -2 13772.875n 2
-+ 14162.500n 2 14163.500n 2 14553.125n 2 14554.125n 1.6 14943.750n 1.6 14944.750n -0.5 15334.375n
-+ -0.5 15335.375n 0.5 15725.000n 0.5 15726.000n -1.5 16115.625n -1.5 16116.625n 1.5 16506.250n 1.5
-+ 16507.250n -2 16896.875n -2 16897.875n 2)
+* The step of each cycle, read back by the measurement. It changes with the PH1 plates and adds no
+* breakpoint of its own.
+vstep step 0 pwl(0 0 {7423.875n+ph1_at} 0 {7424.875n+ph1_at} 0 {7814.500n+ph1_at} 0
++ {7815.500n+ph1_at} 0 {8205.125n+ph1_at} 0 {8206.125n+ph1_at} 0 {8595.750n+ph1_at} 0
++ {8596.750n+ph1_at} 0 {8986.375n+ph1_at} 0 {8987.375n+ph1_at} 0 {9377.000n+ph1_at} 0
++ {9378.000n+ph1_at} 0 {9767.625n+ph1_at} 0 {9768.625n+ph1_at} 0 {10158.250n+ph1_at} 0
++ {10159.250n+ph1_at} 0 {10548.875n+ph1_at} 0 {10549.875n+ph1_at} -2 {10939.500n+ph1_at} -2
++ {10940.500n+ph1_at} -0.8 {11330.125n+ph1_at} -0.8 {11331.125n+ph1_at} 0.5 {11720.750n+ph1_at} 0.5
++ {11721.750n+ph1_at} -0.5 {12111.375n+ph1_at} -0.5 {12112.375n+ph1_at} 1.5 {12502.000n+ph1_at} 1.5
++ {12503.000n+ph1_at} -1.5 {12892.625n+ph1_at} -1.5 {12893.625n+ph1_at} 2 {13283.250n+ph1_at} 2
++ {13284.250n+ph1_at} -2 {13673.875n+ph1_at} -2 {13674.875n+ph1_at} 2 {14064.500n+ph1_at} 2
++ {14065.500n+ph1_at} 2 {14455.125n+ph1_at} 2 {14456.125n+ph1_at} 1.6 {14845.750n+ph1_at} 1.6
++ {14846.750n+ph1_at} -0.5 {15236.375n+ph1_at} -0.5 {15237.375n+ph1_at} 0.5 {15627.000n+ph1_at} 0.5
++ {15628.000n+ph1_at} -1.5 {16017.625n+ph1_at} -1.5 {16018.625n+ph1_at} 1.5 {16408.250n+ph1_at} 1.5
++ {16409.250n+ph1_at} -2 {16798.875n+ph1_at} -2 {16799.875n+ph1_at} 2)
 
 * DEVICE AND LOAD
 * The second integrator loads V1, and its C_FB2 plates follow the same D.
@@ -301,8 +306,33 @@ xload v1p v1n fbp fbn v2p v2n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb rst rstb v
 
 .control
 set num_threads=1
-tran 0.2n 17.3u uic
-write transfer.raw v(vdda) v(ph1) v(ph2) v(ph2e) v(ph1_at) v(ph2_at) v(v1p) v(v1n) v(fs) v(step)
+
+* FIRST PASS
+* Runs past the first PH1 and the PH2 after it. The measured delays are rounded to 0.05 ns plus
+* whole 0.2 ns steps, which keeps every plate breakpoint off the quiet 0.2 ns step grid that
+* stopped runs with "timestep too small". The lines from meas on are written by
+* benches/gen/transfer_plates.py.
+tran 0.2n 7.7u uic
+let half = v(vdda)[0] / 2
+let missing = 1e30
+let ph1_rise = missing
+let ph2_rise = missing
+meas tran ph1_rise when v(ph1)=$&half rise=1 from=7401.875n
+meas tran ph2_rise when v(ph2)=$&half rise=1 from=7441.875n
+let ph1_delay = floor((ph1_rise - 7421.875n - 0.05n) / 0.2n + 0.5) * 0.2n + 0.05n
+let ph2_delay = floor((ph2_rise - 7421.875n - 0.05n) / 0.2n + 0.5) * 0.2n + 0.05n
+
+* MAIN PASS
+if ph1_rise = missing | ph2_rise = missing
+  echo the first pass found no PH1 or PH2 edge, no main pass run
+else
+  echo plate delays $&ph1_delay $&ph2_delay
+  alterparam ph1_at = $&ph1_delay
+  alterparam ph2_at = $&ph2_delay
+  reset
+  tran 0.2n 17.3u uic
+  write transfer.raw v(vdda) v(ph1) v(ph2) v(ph2e) v(ph1_at) v(ph2_at) v(v1p) v(v1n) v(fs) v(step)
 + v(xdut.xp) v(xdut.xn) v(xdut.yp) v(xdut.yn)
+end
 .endc
 .end

@@ -20,7 +20,7 @@ RST_EDGE = 26
 
 # TRANSFER
 PLATE_DELAY = 2e-9   # each plate moves this long after its phase rises, in the deck's drive
-PLATE_LAG_NS = (1.0, 4.0)
+PLATE_LAG_NS = (1.5, 2.5)  # the deck rounds its first-pass edges to within 0.1 ns
 READS = 18           # PH2E falls read, from the one that ends the first cycle out of reset
 READ_LEAD = 2e-9
 TRANSFER_K = 1 / 7
@@ -73,7 +73,8 @@ def transfer(waves, vdd):
     for name, edge, plate in (("ph1", ph1, "v(ph1_at)"), ("ph2", ph2, "v(ph2_at)")):
         lag = (first + float(waves[plate][0]) + PLATE_DELAY - edge) * 1e9
         if not PLATE_LAG_NS[0] <= lag <= PLATE_LAG_NS[1]:
-            raise measure.MeasureError(f"plates move {lag:.3f} ns after {name.upper()}, outside 1 to 4 ns")
+            raise measure.MeasureError(f"plates move {lag:.3f} ns after {name.upper()}, "
+                                       f"outside {PLATE_LAG_NS[0]:g} to {PLATE_LAG_NS[1]:g} ns")
         values[f"{name}_lag_ns"] = lag
 
     # PH2E falls just after each rising CLK edge, so the first fall after the RST edge ends a cycle

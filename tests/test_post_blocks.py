@@ -56,12 +56,12 @@ FIRST = post.FIRST_PH1_EDGE * PERIOD
 K, FS = post.TRANSFER_K, 1.0
 
 
-def transfer_waves(steps, loss=1e-3, ph1_shift=0.0, x_low=0.103):
+def transfer_waves(steps, loss=1e-3, ph1_shift=0.0, x_low=0.103, ph2_shift=0.0):
     time = np.linspace(0, 17.3e-6, 173001)
     cycles = np.arange(int(17.3e-6 / PERIOD) + 1)
     # a power-up PH1 pulse near 1 us must be passed over
     ph1 = ramps(time, [(1e-6, 1.1e-6), (FIRST + PH1_AT + ph1_shift, FIRST + 180e-9)])
-    ph2 = ramps(time, [(FIRST - 200e-9, FIRST - 20e-9), (FIRST + PH2_AT, FIRST + 380e-9)])
+    ph2 = ramps(time, [(FIRST - 200e-9, FIRST - 20e-9), (FIRST + PH2_AT + ph2_shift, FIRST + 380e-9)])
     # PH2E from CLK_EN on, falling 3 ns after the next CLK edge, and a power-up pulse
     ph2e = ramps(time, [(1e-9, 5e-9)] + [(c * PERIOD + 200e-9, (c + 1) * PERIOD + 3e-9) for c in cycles[18:-1]])
     # each level holds from 100 ns into its cycle, so the read just after the CLK edge of cycle c + 1
@@ -114,6 +114,18 @@ def test_transfer_refuses_a_late_phase_edge_and_too_few_reads():
     waves["v(ph2e)"][waves["time"] > 9e-6] = 0
     with pytest.raises(measure.MeasureError, match="PH2E"):
         post.transfer(waves, VDD)
+
+
+@pytest.mark.parametrize("phase", ["ph1", "ph2"])
+def test_transfer_plate_lag_window(phase):
+    # plates 5 ns late on either phase, or an edge 0.6 ns off in either direction, are refused
+    for shift in (-5e-9, -0.6e-9, 0.6e-9):
+        with pytest.raises(measure.MeasureError, match=phase.upper()):
+            post.transfer(transfer_waves(STEPS, **{f"{phase}_shift": shift}), VDD)
+    # the rounding of the deck's first pass leaves up to 0.1 ns
+    for shift in (-0.1e-9, 0.1e-9):
+        values = post.transfer(transfer_waves(STEPS, **{f"{phase}_shift": shift}), VDD)
+        assert values[f"{phase}_lag_ns"] == pytest.approx(2.0 - shift * 1e9, abs=0.01)
 
 
 def test_transfer_end_to_end(tmp_path):
