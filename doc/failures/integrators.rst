@@ -501,3 +501,54 @@ at the five crossings (``signoff sim benches/sweeps/crossings.toml sleep``, 537 
 cores), outside the generated record. Every crossing held the row, with VALID high before PD,
 low after it, and VDDA at 194 to 255 uA in conversion. The ``crossings`` and ``mismatch``
 targets now depend on ``seq``, as ``system`` does.
+
+Plate times from a first pass
+-----------------------------
+
+The two notes above share one cause. The deck picked ph1_at and ph2_at from the supply, while
+the phase generator's delays follow process, temperature and the MIM corner as well, so at four
+of the five crossings the plates moved 0.56 to 13.57 ns after the phase edge instead of 2 ns.
+Where the circuit was quiet after a late plate breakpoint, the 0.2 ns steps from it ran exactly
+onto the next breakpoint of the step table and ngspice stopped.
+
+The deck now runs twice in one ngspice session:
+
+- A first transient of the same deck to 7.7 us, past the first PH1 and the PH2 after it, with
+  the tt delays as defaults.
+- ``meas`` reads both 50% rises of the macro's own ``sunwake_phases`` at the run's corner.
+  Each delay is rounded to 0.05 ns plus whole 0.2 ns steps and set with ``alterparam``.
+- After ``reset`` the main transient runs with every plate 2 ns after the measured edge, to
+  within the 0.1 ns of the rounding. If either edge is missing, no main pass runs and the post
+  finds no raw file.
+
+The step table now changes with the PH1 plates of its cycle, on the same breakpoints, so it
+adds none of its own. After a breakpoint ngspice restarts with steps of 20, 40, 80 and 160 ps,
+so in a quiet stretch its points lie 0.3 ns plus whole 0.2 ns steps after it. The rounding
+keeps every gap between a plate breakpoint and its neighbours (clock edges, the other plates,
+the RST edge) at least 37.5 ps off that grid. ``benches/gen/transfer_plates.py`` checks this for
+every rounded delay from 4 to 40 ns (PH1) and 198 to 240 ns (PH2), and writes no deck if a gap
+is closer than 20 ps. The check flags the gap of 75.7 ns from 7446.175 to 7521.875 ns that
+stopped the three 1.62 V crossings. The control edges of ``benches/support/macro.inc`` sit
+0.5 ns into a clock edge, where the clock and the phase generator are switching, and were left
+as they are.
+
+With the plates now set from the measurement, the post's window for the plate lag is 1.5 to
+2.5 ns instead of 1 to 4 ns. ``signoff sim signoff/sunwake.toml transfer`` gave:
+
+=========  ===================  ===============  ============  ============
+Corner     edges, ns after CLK  plate lags, ns   former error  error
+=========  ===================  ===============  ============  ============
+tt         9.85 and 201.05      1.92 and 2.04    0.015%        0.0151%
+ss_cold    21.25 and 206.85     2.02 and 2.08    0.063%        0.0629%
+ff_hot     7.45 and 199.45      2.09 and 1.93    0.134%        0.1336%
+=========  ===================  ===============  ============  ============
+
+The edges are the rounded delays of the first pass. At the sign-off corners the former table
+was within 0.1 ns of them, so the figures did not move. Each run took 7.4 to 8.5 minutes on
+cores shared with other runs, the first pass included.
+
+A scratch copy of the deck that moves every plate 5 ns later than the measured edge stands for
+a DAC or drive whose edges trail the phases. At tt the post refused it ("plates move 6.916 ns
+after PH1, outside 1.5 to 2.5 ns"). Read without the lag check, the same run gives 0.0148%,
+so the error figure alone would not catch late plates at tt. The lag check is what guards the
+bench's timing.
