@@ -552,3 +552,26 @@ a DAC or drive whose edges trail the phases. At tt the post refused it ("plates 
 after PH1, outside 1.5 to 2.5 ns"). Read without the lag check, the same run gives 0.0148%,
 so the error figure alone would not catch late plates at tt. The lag check is what guards the
 bench's timing.
+
+Crossings sweep on the mended transfer deck
+-------------------------------------------
+
+The sweep of ``benches/sweeps/crossings.toml`` was run again on commit f3bc099, with the
+sequencer netlist built first and three cores (``signoff run benches/sweeps/crossings.toml -j 3``,
+then ``python3 -m sunwake.sweeps``, as ``make crossings`` does). It took 2798 s, and its record is
+``doc/sweeps/crossings.rst``. ``transfer`` now gives a figure at every crossing, and no run
+stopped on a breakpoint:
+
+==============  ===================  ===============  ==========
+Crossing        edges, ns after CLK  plate lags, ns   transfer
+==============  ===================  ===============  ==========
+ss_hot          16.05 and 204.25     2.06 and 2.01    0.068%
+ff_hot_low      9.65 and 200.85      1.92 and 2.03    0.099%
+ff_cold         7.25 and 199.45      1.97 and 1.91    0.067%
+ss_cold_rc_low  17.65 and 205.05     2.05 and 1.96    0.0094%
+ff_hot_rc_high  8.85 and 200.25      2.01 and 2.06    0.062%
+==============  ===================  ===============  ==========
+
+The other rows read as in the first sweep, and ``sleep`` ran this time (0.080 to 0.646 uA).
+``switch_stress`` still misses at ff_cold (1.991 V) and ff_hot_rc_high (1.986 V), for the cause
+given in the stress notes above. No circuit was changed.
