@@ -312,3 +312,50 @@ first two steps, and three rows hold them at -1 and +1.
 - Run against the CI raw files of 7637622 (RST taken from the clock edge five before VALID),
   the new measurement reads +1 at the three corners and in samples 1 and 3, so the row fails on
   the former comparator.
+
+Whole-macro run too slow for CI
+-------------------------------
+
+CI's run of commit 7637622 took 68.5 minutes on 8 cores, with up to four other simulations
+beside it. Its seven ``system`` runs took 50 to 56 minutes each, all at once, and held seven of
+the eight job slots, so the three ``transfer`` runs, ``sleep`` and the rest queued in the last
+slot. A 20-cycle slice at tt on an otherwise idle machine cost 63.8 s at commit ec2ecfe and
+107.7 s at 7637622, which is the heavier first amplifier, reference buffers and switches of the
+later commits. The deck now runs KLU with device bypass. Full runs of 7637622 with that change
+(``signoff sim ... system``, three at once) against CI's runs of the same commit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, CI / KLU
+     - ss_cold, CI / KLU
+     - ff_hot, CI / KLU
+   * - run time, s
+     - 3200 / 736
+     - 3358 / 773
+     - 2974 / 711
+   * - bit mean
+     - 0.5078 / 0.5
+     - 0.5078 / 0.5
+     - 0.5 / 0.5078
+   * - power, uW
+     - 387.18 / 387.18
+     - 246.84 / 247.03
+     - 577.13 / 577.18
+   * - DAC open and close margins, ns
+     - 3.60, 2.39 / 3.60, 2.37
+     - 8.01, 5.82 / 8.01, 5.80
+     - 2.59, 1.80 / 2.60, 1.80
+   * - V1 mean, mV
+     - 99.44 / 99.93
+     - 100.39 / 100.45
+     - 98.02 / 97.57
+   * - wake and every level settling time, us
+     - same
+     - same
+     - same
+
+The bit means differ by one pair of bits in 256, which is the window's end effect, and every
+settling time is the same to the sample. The CI runs shared the machine with ten other
+simulations, so the speed-up alone is smaller than the ratio of run times.
