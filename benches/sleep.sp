@@ -53,7 +53,8 @@ meas tran vdd_level avg v(vdda) from=18u to=19.9u
 
 * AWAKE BEFORE PD
 * The macro must be converting when PD rises: VALID high and VDDA at its conversion level. The
-* floor is half of the 274.0 uA that system draws from VDDA at ff_hot, the corner of this row.
+* floor is about half of the 275.9 uA (idda_ua) that system printed at ff_hot in the CI run of
+* commit 7637622, the corner of this row.
 meas tran valid_before_pd min v(valid) from=18u to=19.9u
 meas tran valid_asleep max v(valid) from=21u to=40u
 let idda = -vdda#branch

@@ -307,3 +307,69 @@ figures below come from ``signoff sim`` runs of this landing's cells on
      - minor
      - The README says so beside the command until the model lands.
      - README.
+
+Review of the first-integrator landings
+---------------------------------------
+
+A third review read the landings up to commit 7637622, the whole-macro waveforms of CI's
+``system`` runs and the drawn core. Its findings outside the drawn core are below. The runs
+named are ``signoff sim`` runs of this landing unless a CI run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - The comparator strobed once while V2 was still zero as RST fell, so its
+       offset picked the first DAC level: y = +1 at every corner and in
+       mismatch samples 1 and 3 of CI's run of 7637622, against y = -1 in the
+       loop equations and the model.
+     - serious
+     - The comparator keeps its latch cleared through that strobe (a flop on
+       the falling CK and a kit delay cell lift the mask while CK is low). The
+       sequencer is unchanged.
+     - Rows ``first_dac_state`` (every corner), ``first_dac_state_mismatch``
+       (four samples) and ``second_dac_state``. Slices at tt, ss_cold, ff_hot
+       and the four samples read -1 then +1; the measurement reads +1 on CI's
+       raw files of 7637622. ``comp`` prints ``q_held_v``.
+       ``tests/test_measure.py`` tests steps of both signs.
+   * - R21
+     - ``switch_stress`` blamed the phase lines, but 5 to 11 mV of the 1.986 V
+       at ff_hot comes from the switch, and the isolated p-well had no
+       junctions.
+     - serious
+     - The p-well and deep n-well junctions are in the cell. The measured
+       cause (PG lifted through xpgstart at ff_hot, BOT dipping at ff_cold)
+       stands in the row's reason and its pending row. The redesign waits
+       until the whole specification is built, after three attempts.
+     - ``stress`` at ff_hot (1.986 V) and at the ff_cold crossing (1.991 V),
+       which prints the moment and terminals of the worst pair.
+   * - R23
+     - ``transfer`` took its plate times from the supply alone, so at the
+       crossings the plates missed the phases and three runs stopped on a
+       step-table breakpoint.
+     - serious
+     - A first pass of the deck measures PH1 and PH2 of the phase generator at
+       the run's corner, and the plates move 2 ns after those edges. No
+       breakpoint lands on the step grid.
+     - ``make crossings``: transfer met at all five crossings
+       (doc/sweeps/crossings.rst). ``tests/test_transfer_plates.py``.
+   * - R24
+     - CI took 49.9 minutes and 68.5 minutes in its run of 7637622, most of
+       it seven ``system`` runs at once.
+     - serious
+     - The system deck runs KLU with device bypass, judged on full runs at
+       the three corners (doc/failures/support.rst).
+     - CI's wall time, in the closing record of each landing.
+   * - R25
+     - The README, the review and the sleep deck quoted the VDDA current and
+       the level settling from different runs.
+     - minor
+     - Each table names the run that printed it. The sleep deck's floor is
+       half of 275.9 uA, the ``idda_ua`` of CI's ff_hot run of 7637622.
+     - README, datasheet.
