@@ -16,10 +16,12 @@ test:
 system: seq
 	signoff sim $(SIGNOFF_CONFIG) system --corner $(CORNER) --samples 0 --out build/system/$(CORNER)
 
-# run time of 20 conversion cycles: the difference of two runs that stop 20 cycles after the wake-up and at it
+# run time of 20 conversion cycles: the difference of two runs that stop 20 cycles after the wake-up and at it.
+# A slice prints only its run time, so signoff sim fails its rows; the last line fails if either run printed none.
 slice: seq
-	SUNWAKE_SLICE_CYCLES=0 signoff sim $(SIGNOFF_CONFIG) system --corner $(CORNER) --samples 0 --out build/slice/$(CORNER)_0
-	SUNWAKE_SLICE_CYCLES=20 signoff sim $(SIGNOFF_CONFIG) system --corner $(CORNER) --samples 0 --out build/slice/$(CORNER)_20
+	-SUNWAKE_SLICE_CYCLES=0 signoff sim $(SIGNOFF_CONFIG) system --corner $(CORNER) --samples 0 --out build/slice/$(CORNER)_0
+	-SUNWAKE_SLICE_CYCLES=20 signoff sim $(SIGNOFF_CONFIG) system --corner $(CORNER) --samples 0 --out build/slice/$(CORNER)_20
+	@for cycles in 0 20; do grep -H sim_seconds build/slice/$(CORNER)_$$cycles/spec/system/$(CORNER)/command.log || exit 1; done
 
 signoff: seq
 	signoff run $(SIGNOFF_CONFIG)

@@ -38,8 +38,10 @@ The drawn core is judged by `signoff/sunwake_int1.toml`, below the table.
 | cm_settle | CM settling of both OTAs after a 20 mV VREFN step at RST release, cycles (`cmfb`) | 8 | 2 | 3 | 2 | met |
 | bias_start | bias start to 2% of final current, us (`bias`) | 5 | 1.14 | 2.04 | 0.71 | met |
 | ota_gain | first OTA DC gain at +-0.4 V differential output, dB (`gain`) | 35 | 38.6 | 40.3 | 36.0 | met |
-| switch_stress | worst voltage across a sampling-switch device, V (`stress`) | 1.98 (ff_hot) | | | 1.986 | open after three recorded attempts |
+| switch_stress | worst voltage across a sampling-switch device, V (`stress`) | 1.98 (ff_hot) | | | 1.986 | open after three recorded attempts; PG lifted through xpgstart at ff_hot, BOT dips at turn-on at the ff_cold crossing (1.991 V) |
 | dac_order | integrator switch to DAC plate switch closing, ns (`dac`) | 0.5 | 2.61 | 4.55 | 1.76 | met |
+| first_dac_state, first_dac_state_mismatch | DAC level of the first PH2 after RST falls (`system`) | -1 | -1 | -1 | -1 | met in 20-cycle slices of commit f63ab74 at the three corners and in the four samples; CI's runs of ad2b3d2 read +1 at every corner |
+| second_dac_state | DAC level of the second PH2 after RST falls (`system`) | +1 | +1 | +1 | +1 | met in the same slices |
 | seq_bench | sequencer bench failures (`seq_bench`, Icarus) | 0 | 0 | | | met |
 | seq_reset | unknown outputs in reset (`seq_reset`, Icarus) | 0 | 0 | | | met |
 | agreement | model against transistors, % | 1.5 | | | | open: the model is not built |
@@ -64,10 +66,11 @@ the model and logic faults are not built yet.
 
 ## Run time
 
-The whole-macro transient (`system`, wake-up and 256 bits) is the longest run. With a 20 ns print
-step it took 2555 s at tt, 2773 s at ss_cold and 2321 s at ff_hot in the CI run above, seven runs
-at a time on 8 cores with the other benches beside them. The bench allows 80 minutes. A 20-cycle slice of
-conversion is timed by `make slice CORNER=tt`.
+The whole-macro transient (`system`, wake-up and 256 bits) is the longest run. It runs KLU with
+device bypass. Full runs of commit 7637622 with that option took 736, 773 and 711 s at tt, ss_cold
+and ff_hot, three at once, against 3200, 3358 and 2974 s in CI's run of the same commit with ten
+simulations beside each (doc/failures/support.rst). A 20-cycle slice of conversion cost 63.8 s at
+commit ec2ecfe and 107.7 s at 7637622 on an idle machine (`make slice CORNER=tt`).
 
 ## Commands
 
