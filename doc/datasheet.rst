@@ -84,7 +84,7 @@ Performance
 -----------
 
 The figures below come from the transistor schematic in ngspice (junction areas, no wire
-loads), printed by the CI run of commit ad2b3d2 on 2026-12-24. The README holds the same run
+loads), printed by the CI run of commit 609e513 on 2026-12-24. The README holds the same run
 with every row of the specification.
 
 .. list-table::
@@ -98,8 +98,8 @@ with every row of the specification.
      - Limit
    * - Bitstream mean error
      - DC input at +0.5 FS, 256 bits after VALID
-     - 0.78%
-     - 0.78%
+     - 0%
+     - 0%
      - 0%
      - 2%
    * - Wake-up time
@@ -154,7 +154,7 @@ with every row of the specification.
 VALID rises 11.5 us after PD falls at every corner, and by then both integrators' common modes
 and VOCM1, VOCM2 and VY are within 10 mV of their levels (from 7.6 us at tt, 9.1 us at ss_cold and
 2.5 us at ff_hot). The charge-transfer limit applies to the extracted first-integrator core, which
-reads 0.385%, 0.984% and 0.284% at tt, ss_cold and ff_hot and is not met yet.
+reads 0.389%, 0.998% and 0.284% at tt, ss_cold and ff_hot and is not met yet.
 
 The peak SNDR of the specification (80 dB at the worst corner) comes from the behavioural model,
 which is not built yet, so no SNDR is given here.

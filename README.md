@@ -18,20 +18,21 @@ CLK --> phases (phi1e phi1 phi2e phi2, CMP)      PD --> sequencer (d_cosim or ga
 ## Results
 
 The rows are the specification's, plus the project's own rows `ota_gain`, `switch_stress` and
-`dac_order`. Every figure below was printed by the CI run of commit ad2b3d2 (`.ci/run` on a clean
-clone, 2026-12-24, `build/signoff/sunwake/spec/values.csv`, SIGNOFF OPEN with 16 of 23 spec items
-passed). tt is 1.8 V and 27 C, ss_cold is ss, 1.62 V and -40 C, ff_hot is ff, 1.98 V and 85 C.
+`dac_order` and the first DAC states. Every figure below was printed by the CI run of commit
+609e513 (`.ci/run` on a clean clone with an empty HOME, 2026-12-24, 2652 s,
+`build/signoff/sunwake/spec/values.csv` and the `system` logs, SIGNOFF OPEN with 19 of 26 spec
+items passed). tt is 1.8 V and 27 C, ss_cold is ss, 1.62 V and -40 C, ff_hot is ff, 1.98 V and 85 C.
 Every figure comes from the transistor schematic with junction areas and without wire loads.
 The drawn core is judged by `signoff/sunwake_int1.toml`, below the table.
 
 | row | figure (bench) | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| conversion_tt, conversion | mean error of 256 bits at +0.5 FS, % (`system`) | 2 | 0.78 | 0.78 | 0 | met |
-| conversion_mismatch | the same, 4 mismatch samples at tt, % (`system`) | 2 | 0 | | | met; the samples drew 345 to 410 uW |
+| conversion_tt, conversion | mean error of 256 bits at +0.5 FS, % (`system`) | 2 | 0 | 0 | 0 | met |
+| conversion_mismatch | the same, 4 mismatch samples at tt, % (`system`) | 2 | 0.78 | | | met (0.78, 0, 0.78, 0.78); the samples drew 345 to 409 uW |
 | wake | PD release to VALID with the loop converting, us (`system`) | 20 | 11.50 | 11.50 | 11.50 | met |
-| active_power | supplies and references during conversion, uW (`system`) | 400 (tt) | 387.2 | 246.8 | 577.1 | met at tt, 3.2% margin |
-| transfer | first-integrator charge-transfer error, % (`transfer`) | 0.15 | 0.015 | 0.063 | 0.134 | met on the schematic; 0.385%, 0.984% and 0.284% on the extracted core |
-| sleep | supply current after PD, uA (`sleep`) | 2 (ff_hot) | | | 0.65 | met, after 275 uA of VDDA in conversion |
+| active_power | supplies and references during conversion, uW (`system`) | 400 (tt) | 387.4 | 247.1 | 577.3 | met at tt, 3.2% margin |
+| transfer | first-integrator charge-transfer error, % (`transfer`) | 0.15 | 0.015 | 0.063 | 0.134 | met on the schematic; 0.389%, 0.998% and 0.284% on the extracted core |
+| sleep | supply current after PD, uA (`sleep`) | 2 (ff_hot) | | | 0.65 | met, after 275.4 uA of VDDA in conversion |
 | pm_int1 | phase margin, first OTA, degrees (`pm`) | 55 | 91.2 | 91.7 | 90.9 | met |
 | pm_int2 | phase margin, second OTA, degrees (`pm`) | 55 | 90.3 | 91.9 | 90.3 | met |
 | pm_buffers | phase margin of the reference buffers, worst of three, degrees (`pm`) | 55 | 64.9 | 63.1 | 65.6 | met |
@@ -40,8 +41,8 @@ The drawn core is judged by `signoff/sunwake_int1.toml`, below the table.
 | ota_gain | first OTA DC gain at +-0.4 V differential output, dB (`gain`) | 35 | 38.6 | 40.3 | 36.0 | met |
 | switch_stress | worst voltage across a sampling-switch device, V (`stress`) | 1.98 (ff_hot) | | | 1.986 | open after three recorded attempts; PG lifted through xpgstart at ff_hot, BOT dips at turn-on at the ff_cold crossing (1.991 V) |
 | dac_order | integrator switch to DAC plate switch closing, ns (`dac`) | 0.5 | 2.61 | 4.55 | 1.76 | met |
-| first_dac_state, first_dac_state_mismatch | DAC level of the first PH2 after RST falls (`system`) | -1 | -1 | -1 | -1 | met in 20-cycle slices of commit f63ab74 at the three corners and in the four samples; CI's runs of ad2b3d2 read +1 at every corner |
-| second_dac_state | DAC level of the second PH2 after RST falls (`system`) | +1 | +1 | +1 | +1 | met in the same slices |
+| first_dac_state, first_dac_state_mismatch | DAC level of the first PH2 after RST falls (`system`) | -1 | -1 | -1 | -1 | met at the three corners and in the four samples; the former comparator read +1 at every corner (CI run of 7637622) |
+| second_dac_state | DAC level of the second PH2 after RST falls (`system`) | +1 | +1 | +1 | +1 | met |
 | seq_bench | sequencer bench failures (`seq_bench`, Icarus) | 0 | 0 | | | met |
 | seq_reset | unknown outputs in reset (`seq_reset`, Icarus) | 0 | 0 | | | met |
 | agreement | model against transistors, % | 1.5 | | | | open: the model is not built |
@@ -49,15 +50,15 @@ The drawn core is judged by `signoff/sunwake_int1.toml`, below the table.
 | seq_route, seq_setup, seq_hold, seq_derate | sequencer through the stock flow | | | | | open: the flow script is not written |
 
 Beside the rows, `system` prints the DAC timing margins. D moves 3.6 ns after PH2 falls and has
-settled 2.4 ns before PH1 rises at tt (8.0 ns and 5.9 ns at ss_cold, 2.6 ns and 1.8 ns at
+settled 2.4 ns before PH1 rises at tt (8.0 ns and 5.6 ns at ss_cold, 2.6 ns and 1.8 ns at
 ff_hot). It also prints the settling time of each common mode and reference level against the
 bias cell's unloaded levels. Every level is within 10 mV from 7.6 us after PD release at tt, from
 9.1 us at ss_cold and from 2.5 us at ff_hot, before VALID at 11.5 us.
 
 The drawn first-integrator core (`layout/sunwake_int1.tcl`, `doc/layout_int1.png`) passes DRC in
 the kit's KLayout deck and Magic's full rules, and LVS, and covers 151,400 um2. On its extracted
-netlist `transfer` reads 0.385%, 0.984% and 0.284% at tt, ss_cold and ff_hot, against 0.015%,
-0.063% and 0.134% on the schematic (CI runs of commits 421fe66 and ad2b3d2). The loop settles too slowly on the
+netlist `transfer` reads 0.389%, 0.998% and 0.284% at tt, ss_cold and ff_hot, against 0.015%,
+0.063% and 0.134% on the schematic (CI run of commit 609e513). The loop settles too slowly on the
 wiring capacitance, and the TA plates reach X and F (`doc/failures/layout.rst`). The whole-macro
 benches therefore still simulate the schematic.
 
