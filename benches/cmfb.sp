@@ -1,15 +1,18 @@
 sunwake common-mode settling of both integrators after reset
 .include support/macro.inc
 
-.param period=390.625n en_edge=2 clk_edge=18 rst_edge=26 cycles=104
+.param period=390.625n en_edge=2 clk_edge=18 rst_edge=26 cycles=44
 
 * COMMON-MODE STEP
 * The reset precharges every CMFB capacitor to its operating charge, so RST release alone
 * leaves almost no common-mode error. The chip's VREFN is held 20 mV low through the reset and
 * steps to its value at RST release, which moves VOCM1 by 20 mV and VOCM2 by 12.5 mV. Only the
 * refresh capacitors can carry the load gates to the new level.
+* The post judges 40 cycles after RST release, five times the row's limit. A later drift of
+* either common mode is caught by the whole-macro run, whose levels must stay within 10 mV of the
+* bias cell's from VALID to its last bit.
 .param vrefn_dip=20m
-.options method=gear
+.options method=gear klu
 
 * INPUT
 * Mid-scale, so the loop idles and every plate swings by a full reference step.

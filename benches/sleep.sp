@@ -37,6 +37,7 @@ xload_dout dout 0 0 vddd vddd dout_load sky130_fd_sc_hd__buf_1
 xload_valid valid 0 0 vddd vddd valid_load sky130_fd_sc_hd__buf_1
 
 .save v(valid) v(vdda) i(vdda) i(vddd)
+.options klu
 .tran 5n 40u uic
 
 .control

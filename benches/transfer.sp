@@ -310,9 +310,9 @@ set num_threads=1
 * FIRST PASS
 * Runs past the first PH1 and the PH2 after it. The measured delays are rounded to 0.05 ns plus
 * whole 0.2 ns steps, which keeps every plate breakpoint off the quiet 0.2 ns step grid that
-* stopped runs with "timestep too small". The lines from meas on are written by
-* benches/gen/transfer_plates.py.
-tran 0.2n 7.7u uic
+* stopped runs with "timestep too small". A 1 ns step is enough here, because the solver resolves
+* the phase edges on its own. The lines from meas on are written by benches/gen/transfer_plates.py.
+tran 1n 7.7u uic
 let half = v(vdda)[0] / 2
 let missing = 1e30
 let ph1_rise = missing
