@@ -359,3 +359,70 @@ later commits. The deck now runs KLU with device bypass. Full runs of 7637622 wi
 The bit means differ by one pair of bits in 256, which is the window's end effect, and every
 settling time is the same to the sample. The CI runs shared the machine with ten other
 simulations, so the speed-up alone is smaller than the ratio of run times.
+
+Whole-macro CI still over 30 minutes
+------------------------------------
+
+CI's run of commit 609e513 took 44.2 minutes (2652 s). Its spec group took 2040 s and the planted
+fault 585 s. The seven ``system`` runs started together with the drawn core's three extracted
+``transfer`` runs, eleven simulations on eight cores, and took 1241 to 1391 s. The three ``cmfb``
+runs (604, 725 and 665 s) could start only when the ``system`` runs had ended, and the dead-CMFB
+fault ran ``cmfb`` again at the three corners (544 to 583 s). The critical path was therefore one
+``system`` run, one ``cmfb`` run and the fault's ``cmfb`` run. A ``cmfb`` run costs about as much
+per clock cycle as a ``system`` run, and it ran 130 cycles.
+
+We tried the following, each judged against CI's runs of 609e513 at the three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+     - Kept
+   * - ``system``: ``set xtrtol=7``. ngspice cuts trtol from 7 to 1 in a deck with XSPICE
+       devices, here the sequencer.
+     - Twice as fast on a 20-cycle slice. Full runs read a V1 mean of 129 mV against 99.5 mV at
+       tt, the integrators' common modes never settled at ss_cold and ff_hot, and at ff_hot the
+       DAC close margin was -1.48 ns and the second DAC state -1.
+     - no
+   * - ``system``: ``set xtrtol=3``
+     - 1.4 times as fast. ff_hot gave every figure within 0.03 ns and 0.2 uW, and tt moved the
+       DAC open margin by 0.09 ns and V2's settling from 7.58 to 3.68 us. At ss_cold the
+       first DAC state was +1, because the solver drew CMP's first rise after RST in 0.79 ns
+       instead of 0.33 ns. The kit flop that arms the comparator then passed its master to Q
+       while its two clock phases overlapped. With trtol 1 that flop stays at 0.000 V through
+       the same edge.
+     - no
+   * - ``transfer``: KLU with device bypass
+     - 0.210% at tt against 0.0151%. KLU alone read 0.01505% but saved only about a tenth.
+     - no
+   * - ``cmfb``: KLU with device bypass
+     - ss_cold settled in 0 cycles instead of 3, and the int1 common-mode error doubled.
+     - no
+   * - ``cmfb``: trapezoidal integration with KLU
+     - The common modes ring. The count read 100 cycles at tt and ff_hot.
+     - no
+   * - ``cmfb``: KLU, gear kept
+     - Equal counts (2, 3, 2) and common modes within 0.02 mV of CI's.
+     - yes
+   * - ``sleep``: KLU
+     - idd 0.646424 uA against 0.646420 uA, and 275.37 uA awake against 275.42 uA (ff_hot).
+     - yes
+   * - ``transfer``: the first pass at a 1 ns step
+     - The six first passes (three corners, schematic and extracted core) gave the same plate
+       delays as CI's. The main pass is the same deck and step, and took 54 s instead of 124 s
+       at tt on an idle machine.
+     - yes
+   * - ``cmfb``: 40 judged cycles instead of 100
+     - The 100-cycle runs stayed within the band from cycle 2 or 3 to cycle 100 at every
+       corner, so the count is the same. A later drift of either common mode fails the wake
+       row of ``system``, whose levels must stay within 10 mV from VALID to the last bit.
+     - yes
+   * - ``system``: stop four cycles after the 256th bit, not 20 us after VALID's limit
+     - The same deck up to 114.7 us, so the same waveform. A later VALID would leave too few
+       bits and the bench would fail, not pass.
+     - yes
+   * - ``.ci/run``: the drawn core's sign-off niced
+     - The macro's seven ``system`` runs keep the eight cores, and the core's runs use the
+       cores that the macro's last benches and its fault leave idle.
+     - yes

@@ -19,7 +19,7 @@ CLK --> phases (phi1e phi1 phi2e phi2, CMP)      PD --> sequencer (d_cosim or ga
 
 The rows are the specification's, plus the project's own rows `ota_gain`, `switch_stress` and
 `dac_order` and the first DAC states. Every figure below was printed by the CI run of commit
-609e513 (`.ci/run` on a clean clone with an empty HOME, 2026-12-24, 2652 s,
+da1f125 (`.ci/run` on a clean clone with an empty HOME, 2026-12-24, 1770 s,
 `build/signoff/sunwake/spec/values.csv` and the `system` logs, SIGNOFF OPEN with 19 of 26 spec
 items passed). tt is 1.8 V and 27 C, ss_cold is ss, 1.62 V and -40 C, ff_hot is ff, 1.98 V and 85 C.
 Every figure comes from the transistor schematic with junction areas and without wire loads.
@@ -58,7 +58,7 @@ bias cell's unloaded levels. Every level is within 10 mV from 7.6 us after PD re
 The drawn first-integrator core (`layout/sunwake_int1.tcl`, `doc/layout_int1.png`) passes DRC in
 the kit's KLayout deck and Magic's full rules, and LVS, and covers 151,400 um2. On its extracted
 netlist `transfer` reads 0.389%, 0.998% and 0.284% at tt, ss_cold and ff_hot, against 0.015%,
-0.063% and 0.134% on the schematic (CI run of commit 609e513). The loop settles too slowly on the
+0.063% and 0.134% on the schematic (CI run of commit da1f125). The loop settles too slowly on the
 wiring capacitance, and the TA plates reach X and F (`doc/failures/layout.rst`). The whole-macro
 benches therefore still simulate the schematic.
 
@@ -67,11 +67,18 @@ the model and logic faults are not built yet.
 
 ## Run time
 
-The whole-macro transient (`system`, wake-up and 256 bits) is the longest run. It runs KLU with
-device bypass. Full runs of commit 7637622 with that option took 736, 773 and 711 s at tt, ss_cold
-and ff_hot, three at once, against 3200, 3358 and 2974 s in CI's run of the same commit with ten
-simulations beside each (doc/failures/support.rst). A 20-cycle slice of conversion cost 63.8 s at
-commit ec2ecfe and 107.7 s at 7637622 on an idle machine (`make slice CORNER=tt`).
+CI on a clean clone with an empty HOME took 29.5 minutes (1770 s) for commit da1f125 on 8 cores.
+The seven whole-macro runs (`system`, wake-up and 256 bits, three corners and four mismatch
+samples) start together and take 17 to 20 minutes. `transfer` runs its corners one after another
+beside them, and `cmfb`, `sleep`, `dac` and `stress` follow in 2 to 6 minutes each. The planted
+dead-CMFB fault then runs `cmfb` again (4 minutes). The drawn core's sign-off runs niced beside the
+macro's, so its three extracted `transfer` runs take the cores that the macro leaves idle and end
+last, at 29 minutes.
+
+The `system` deck runs KLU with device bypass, and `cmfb` and `sleep` run KLU. Device bypass moved
+the `transfer` and `cmfb` figures, and looser time-step control moved the whole-macro figures, so
+neither is used there (doc/failures/support.rst). A 20-cycle slice of conversion can be timed with
+`make slice CORNER=tt`.
 
 ## Commands
 
