@@ -312,6 +312,8 @@ first two steps, and three rows hold them at -1 and +1.
 - Run against the CI raw files of 7637622 (RST taken from the clock edge five before VALID),
   the new measurement reads +1 at the three corners and in samples 1 and 3, so the row fails on
   the former comparator.
+- A copy of ``sunwake_top`` with the comparator's inputs swapped, run as a 3-cycle slice at tt,
+  read -1 for the second DAC state, so that row fails on a loop of the wrong sign.
 
 Whole-macro run too slow for CI
 -------------------------------
