@@ -1,8 +1,10 @@
 SIGNOFF_CONFIG := signoff/sunwake.toml
 PYTHON ?= python3
 CORNER ?= tt
+# options of signoff run for the sweeps, such as -j 2 on a shared machine
+SWEEP_ARGS ?=
 
-.PHONY: all test system slice signoff mismatch crossings clean
+.PHONY: all test system slice signoff mismatch crossings wired clean
 
 all: seq layout
 
@@ -32,7 +34,11 @@ clean:
 # sixteen mismatch samples of transfer and pm at tt, and the block benches at the crossings of
 # the specification's ranges; not in CI, each writes its table into doc/sweeps
 mismatch: seq
-	signoff run benches/sweeps/mismatch.toml; $(PYTHON) -m sunwake.sweeps build/signoff/sunwake-mismatch/report.json doc/sweeps/mismatch.rst
+	signoff run $(SWEEP_ARGS) benches/sweeps/mismatch.toml; $(PYTHON) -m sunwake.sweeps build/signoff/sunwake-mismatch/report.json doc/sweeps/mismatch.rst
 
 crossings: seq
-	signoff run benches/sweeps/crossings.toml; $(PYTHON) -m sunwake.sweeps build/signoff/sunwake-crossings/report.json doc/sweeps/crossings.rst
+	signoff run $(SWEEP_ARGS) benches/sweeps/crossings.toml; $(PYTHON) -m sunwake.sweeps build/signoff/sunwake-crossings/report.json doc/sweeps/crossings.rst
+
+# transfer at the three sign-off corners on the schematic with the first drawing's wire loads; not in CI
+wired: seq
+	signoff run $(SWEEP_ARGS) benches/sweeps/wired.toml; $(PYTHON) -m sunwake.sweeps build/signoff/sunwake-wired/report.json doc/sweeps/wired.rst

@@ -302,3 +302,54 @@ def settle_us(time, wave, enable, band, final_window=1e-6):
     if last + 1 >= time.size:
         raise MeasureError("the level is still moving at the end of the run")
     return float((time[last + 1] - enable) * 1e6)
+
+
+
+def settling_tail(time, out, sense, start, stop, least, high=0.2, low=0.02, lag=5e-9, step=0.1e-9):
+    """Time constant of the output's exponential tail over [start, stop] and the sense node's share of it.
+
+    The output's movement over the next lag, resampled every step, decays with the same time
+    constant as the output and needs no final value. From the output's farthest point from its
+    value at stop, the tail runs from where that movement first falls to high times its largest
+    value until it falls below low times it or the window closes.
+    The time constant comes from a straight-line fit of its log, the share is the slope of the
+    sense node against the output over the same points. A window in which the output never lies
+    least away from its value at stop gives None.
+    """
+    time, out, sense = _checked(time, out, sense)
+    if not stop > start or time[0] > start or time[-1] < stop:
+        raise MeasureError("the settling window is empty or lies outside the run")
+    grid = np.arange(start, stop - lag, step)
+    if grid.size < 20:
+        raise MeasureError("the settling window holds fewer than 20 steps")
+    wave, follower = np.interp(grid, time, out), np.interp(grid, time, sense)
+    distance = np.abs(wave - np.interp(stop, time, out))
+    top = int(np.argmax(distance))
+    if distance[top] < least:
+        return None
+    movement = np.abs(wave - np.interp(grid + lag, time, out))
+    peak = top + int(np.argmax(movement[top:]))
+
+    # TAIL
+    below_high = np.nonzero(movement[peak:] <= high * movement[peak])[0]
+    if not below_high.size:
+        raise MeasureError(f"the output never slows to {high:g} of its fastest movement")
+    first = peak + int(below_high[0])
+    below_low = np.nonzero(movement[first:] < low * movement[peak])[0]
+    last = first + int(below_low[0]) if below_low.size else grid.size
+    if last - first < 10:
+        raise MeasureError(f"the tail after {grid[peak] * 1e9:.1f} ns holds fewer than 10 steps")
+
+    # FIT
+    tail = slice(first, last)
+    slope, offset = np.polyfit(grid[tail], np.log(movement[tail]), 1)
+    if not slope < 0:
+        raise MeasureError("the output does not slow down")
+    tau = -1 / slope
+    misfit = np.max(np.abs(np.log(movement[tail]) - (slope * grid[tail] + offset)))
+    if misfit > 0.1:
+        raise MeasureError(f"the tail departs {misfit * 100:.0f}% from an exponential")
+    if grid[last - 1] - grid[first] < tau:
+        raise MeasureError(f"the tail spans less than its time constant of {tau * 1e9:.1f} ns")
+    share = np.polyfit(wave[tail], follower[tail], 1)[0]
+    return float(tau), float(share)

@@ -24,6 +24,8 @@ PLATE_LAG_NS = (1.5, 2.5)  # the deck rounds its first-pass edges to within 0.1 
 READS = 18           # PH2E falls read, from the one that ends the first cycle out of reset
 READ_LEAD = 2e-9
 TRANSFER_K = 1 / 7
+KICK_LEAST = 0.05    # V, least differential kick of V1 in a PH2 phase that is fitted
+FITTED_LEAST = 8     # fitted PH2 phases
 
 # LOOP MARGINS
 INT_UNIT_UA = {"int1": (2.5, 10.0), "int2": (0.5, 2.5)}
@@ -92,7 +94,37 @@ def transfer(waves, vdd):
     low = {}
     for node in ("x", "y"):
         low[node] = min(measure.window_min(time, waves[f"v(xdut.{node}{side})"], release, end) for side in "pn")
-    return {"error_pct": float(errors.max()), "x_min_v": low["x"], "y_min_v": low["y"], **values}
+    tau, share = ph2_settling(waves, measure.crossings(time, waves["v(ph2)"], vdd / 2), reads)
+    return {"error_pct": float(errors.max()), "x_min_v": low["x"], "y_min_v": low["y"], **values,
+            "ph2_tau_ns": tau * 1e9, "feedback_factor": share}
+
+
+def ph2_settling(waves, rises, reads):
+    """Median time constant of V1 and feedback factor over the PH2 phases that end at the reads.
+
+    In PH2 the amplifier input is a capacitive divider of the output and of plates that stand still
+    once the kick has passed, so the differential input's share of the output's movement over the
+    tail is the loop's feedback factor.
+    """
+    time = waves["time"]
+    v1 = waves["v(v1p)"] - waves["v(v1n)"]
+    y = waves["v(xdut.yp)"] - waves["v(xdut.yn)"]
+    fits = []
+    for read in reads:
+        before = rises[(rises < read) & (rises > read - PERIOD)]
+        if not before.size:
+            raise measure.MeasureError(f"no PH2 rise in the cycle read at {read * 1e6:.3f} us")
+        fit = measure.settling_tail(time, v1, y, before[-1], read, KICK_LEAST)
+        if fit is not None:
+            fits.append(fit)
+    if len(fits) < FITTED_LEAST:
+        raise measure.MeasureError(f"V1 is kicked by {KICK_LEAST * 1e3:g} mV or more in only {len(fits)} "
+                                   f"PH2 phases, {FITTED_LEAST} needed")
+    tau, share = np.median(np.array(fits), axis=0)
+    if not 0 < share < 1:
+        raise measure.MeasureError(f"feedback factor {share:.3g}, outside 0 to 1: "
+                                   "positive feedback or swapped amplifier inputs")
+    return float(tau), float(share)
 
 
 def _margin(frequency, waves, stage):

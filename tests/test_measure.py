@@ -202,3 +202,48 @@ def test_dac_levels_fail_without_a_step_or_a_phase():
         measure.dac_levels(time, v1, rst, ph2, VDD, 2)
     with pytest.raises(measure.MeasureError):
         measure.dac_levels(time, v1, np.full_like(time, VDD), ph2, VDD, 1)
+
+
+# SETTLING TAIL
+
+def kicked(tau=20e-9, share=0.4, kick=0.3, start=200e-9, stop=390e-9, final=0.05):
+    """An output kicked 3 ns into the window and settling to final, and a sense node that follows a share of it."""
+    time = np.linspace(0, 400e-9, 8001)
+    moment = start + 3e-9
+    out = final + np.where(time >= moment, kick * np.exp(-(time - moment) / tau), 0.0)
+    return time, out, 0.02 + share * out, start, stop
+
+
+@pytest.mark.parametrize("tau", [10e-9, 20e-9, 60e-9])
+def test_settling_tail_of_a_known_exponential(tau):
+    # 60 ns is still moving when the window closes and needs no final value
+    found = measure.settling_tail(*kicked(tau=tau), least=0.05)
+    assert found[0] == pytest.approx(tau, rel=0.02)
+    assert found[1] == pytest.approx(0.4, rel=0.01)
+
+
+def test_settling_tail_keeps_sign_and_size_of_the_share():
+    assert measure.settling_tail(*kicked(share=0.8), least=0.05)[1] == pytest.approx(0.8, rel=0.01)
+    assert measure.settling_tail(*kicked(share=-0.4), least=0.05)[1] == pytest.approx(-0.4, rel=0.01)
+    # a kick of either sign
+    assert measure.settling_tail(*kicked(kick=-0.3), least=0.05)[0] == pytest.approx(20e-9, rel=0.02)
+
+
+def test_settling_tail_skips_a_small_kick():
+    assert measure.settling_tail(*kicked(kick=0.04), least=0.05) is None
+
+
+def test_settling_tail_refuses_a_rising_or_straight_output_and_a_short_window():
+    time, out, sense, start, stop = kicked()
+    growing = 0.05 + 1e-3 * np.exp(np.clip(time - start, 0, None) / 20e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_tail(time, growing, sense, start, stop, least=0.05)
+    ramp = 0.05 + 2e6 * np.clip(time - start, 0, None)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_tail(time, ramp, sense, start, stop, least=0.05)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_tail(time, out, sense, start, start + 6e-9, least=0.05)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_tail(time, out, sense, start, 500e-9, least=0.05)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_tail(time[:-5], out, sense, start, stop, least=0.05)

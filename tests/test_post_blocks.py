@@ -54,14 +54,16 @@ def ramps(time, edges, level=VDD, ramp=0.2e-9):
 PH1_AT, PH2_AT = 10.0e-9, 201.0e-9
 FIRST = post.FIRST_PH1_EDGE * PERIOD
 K, FS = post.TRANSFER_K, 1.0
+KICK = 0.12  # V of differential V1 per unit of s
 
 
-def transfer_waves(steps, loss=1e-3, ph1_shift=0.0, x_low=0.103, ph2_shift=0.0):
+def transfer_waves(steps, loss=1e-3, ph1_shift=0.0, x_low=0.103, ph2_shift=0.0, tau=15e-9, share=0.46):
     time = np.linspace(0, 17.3e-6, 173001)
     cycles = np.arange(int(17.3e-6 / PERIOD) + 1)
     # a power-up PH1 pulse near 1 us must be passed over
     ph1 = ramps(time, [(1e-6, 1.1e-6), (FIRST + PH1_AT + ph1_shift, FIRST + 180e-9)])
-    ph2 = ramps(time, [(FIRST - 200e-9, FIRST - 20e-9), (FIRST + PH2_AT + ph2_shift, FIRST + 380e-9)])
+    ph2 = ramps(time, [(FIRST - 200e-9, FIRST - 20e-9), (FIRST + PH2_AT + ph2_shift, FIRST + 380e-9)]
+                + [(c * PERIOD + PH2_AT, c * PERIOD + 380e-9) for c in cycles[post.FIRST_PH1_EDGE + 1:-1]])
     # PH2E from CLK_EN on, falling 3 ns after the next CLK edge, and a power-up pulse
     ph2e = ramps(time, [(1e-9, 5e-9)] + [(c * PERIOD + 200e-9, (c + 1) * PERIOD + 3e-9) for c in cycles[18:-1]])
     # each level holds from 100 ns into its cycle, so the read just after the CLK edge of cycle c + 1
@@ -73,16 +75,24 @@ def transfer_waves(steps, loss=1e-3, ph1_shift=0.0, x_low=0.103, ph2_shift=0.0):
     for c in range(first + 1, cycles.size):
         levels[c] = levels[c - 1] + K * table[c] * FS * (1 - loss)
     index = np.clip(((time - 100e-9) // PERIOD).astype(int), 0, cycles.size - 1)
-    vd = levels[index]
+    # the PH2 plates kick V1 by KICK s, which settles with tau before PH2 falls, and the amplifier
+    # input follows a share of it
+    kick = np.zeros_like(time)
+    for c in np.nonzero(table)[0]:
+        moment = c * PERIOD + PH2_AT + 3e-9
+        inside = (time >= moment) & (time < c * PERIOD + 380e-9)
+        kick[inside] += KICK * table[c] * np.exp(-(time[inside] - moment) / tau)
+    vd = levels[index] + kick
     release = post.RST_EDGE * PERIOD
     dip = lambda at, depth: depth * np.exp(-((time - at) / 20e-9) ** 2)
     return {
         "time": time, "v(ph1)": ph1, "v(ph2)": ph2, "v(ph2e)": ph2e,
         "v(ph1_at)": np.full_like(time, PH1_AT), "v(ph2_at)": np.full_like(time, PH2_AT),
         "v(v1p)": 0.9 + vd / 2, "v(v1n)": 0.9 - vd / 2, "v(fs)": np.full_like(time, FS), "v(step)": table[index],
-        # the dip before RST falls is not judged
+        # the dip before RST falls is not judged, and the one on Y comes in a PH1
         "v(xdut.xp)": 0.2 - dip(release - 1e-6, 0.19), "v(xdut.xn)": 0.2 - dip(12e-6, 0.2 - x_low),
-        "v(xdut.yp)": 0.1 - dip(14e-6, 0.1092461), "v(xdut.yn)": np.full_like(time, 0.1),
+        "v(xdut.yp)": 0.1 + share * kick / 2 - dip(36 * PERIOD + 100e-9, 0.1092461),
+        "v(xdut.yn)": 0.1 - share * kick / 2,
     }
 
 
@@ -116,6 +126,34 @@ def test_transfer_refuses_a_late_phase_edge_and_too_few_reads():
         post.transfer(waves, VDD)
 
 
+@pytest.mark.parametrize("tau, share", [(15e-9, 0.46), (30e-9, 0.46), (15e-9, 0.23)])
+def test_ph2_time_constant_and_feedback_factor(tau, share):
+    values = post.transfer(transfer_waves(STEPS, tau=tau, share=share), VDD)
+    assert values["ph2_tau_ns"] == pytest.approx(tau * 1e9, rel=0.02)
+    assert values["feedback_factor"] == pytest.approx(share, rel=0.01)
+    # the transfer error is read after the kick has gone
+    assert values["error_pct"] == pytest.approx(0.2, rel=1e-3)
+
+
+def test_ph2_settling_refuses_positive_feedback_and_swapped_inputs():
+    with pytest.raises(measure.MeasureError, match="feedback factor"):
+        post.transfer(transfer_waves(STEPS, share=-0.46), VDD)
+    waves = transfer_waves(STEPS)
+    waves["v(xdut.yp)"], waves["v(xdut.yn)"] = waves["v(xdut.yn)"], waves["v(xdut.yp)"]
+    with pytest.raises(measure.MeasureError, match="feedback factor"):
+        post.transfer(waves, VDD)
+
+
+def test_ph2_settling_needs_enough_kicked_phases():
+    # kicks of 0.12 V times 0.4 stay under the 50 mV that a fitted phase needs
+    with pytest.raises(measure.MeasureError, match="only 0 PH2 phases"):
+        post.transfer(transfer_waves([0.4, -0.4] * 8 + [0.4]), VDD)
+    waves = transfer_waves(STEPS)
+    waves["v(ph2)"][waves["time"] > 12e-6] = 0
+    with pytest.raises(measure.MeasureError, match="no PH2 rise"):
+        post.transfer(waves, VDD)
+
+
 @pytest.mark.parametrize("phase", ["ph1", "ph2"])
 def test_transfer_plate_lag_window(phase):
     # plates 5 ns late on either phase, or an edge 0.6 ns off in either direction, are refused
@@ -132,8 +170,11 @@ def test_transfer_end_to_end(tmp_path):
     write_raw(tmp_path / "transfer.raw", "time", transfer_waves(STEPS))
     code, printed, _ = run_post("transfer", tmp_path)
     assert code == 0
-    assert set(printed) == {"error_pct", "x_min_v", "y_min_v", "ph1_lag_ns", "ph2_lag_ns"}
+    assert set(printed) == {"error_pct", "x_min_v", "y_min_v", "ph1_lag_ns", "ph2_lag_ns", "ph2_tau_ns",
+                            "feedback_factor"}
     assert printed["error_pct"] == pytest.approx(0.2, rel=1e-3)
+    assert printed["ph2_tau_ns"] == pytest.approx(15.0, rel=0.02)
+    assert printed["feedback_factor"] == pytest.approx(0.46, rel=0.01)
     waves = transfer_waves(STEPS)
     del waves["v(step)"]
     write_raw(tmp_path / "transfer.raw", "time", waves)
