@@ -304,17 +304,16 @@ def settle_us(time, wave, enable, band, final_window=1e-6):
     return float((time[last + 1] - enable) * 1e6)
 
 
-
 def settling_tail(time, out, sense, start, stop, least, high=0.2, low=0.02, lag=5e-9, step=0.1e-9):
     """Time constant of the output's exponential tail over [start, stop] and the sense node's share of it.
 
     The output's movement over the next lag, resampled every step, decays with the same time
     constant as the output and needs no final value. From the output's farthest point from its
     value at stop, the tail runs from where that movement first falls to high times its largest
-    value until it falls below low times it or the window closes.
-    The time constant comes from a straight-line fit of its log, the share is the slope of the
-    sense node against the output over the same points. A window in which the output never lies
-    least away from its value at stop gives None.
+    value until it falls below low times it or the window closes. The time constant comes from a
+    straight-line fit of its log, the share is the slope of the sense node against the output over
+    the same points. A window in which the output never lies least away from its value at stop
+    gives None.
     """
     time, out, sense = _checked(time, out, sense)
     if not stop > start or time[0] > start or time[-1] < stop:
