@@ -80,3 +80,38 @@ from the small steps to the full-scale ones, at 0.1 to 0.15 mV of V1 per fF, so 
 of that coupling clears every step, and another error of about 0.1% on the full-scale steps is
 left whose source is not found yet. These scratch runs were made from copies of the script and
 are not in the repository.
+
+Wire loads on the schematic
+---------------------------
+
+The schematic was centred with no room for wiring. The bench copies in ``benches/wired/`` add
+the first drawing's ground capacitance to the schematic, the sum of its extracted wire
+capacitors from each net to VSSA (1.58 pF on the P side and 1.75 pF on the N side, over the
+outputs, X, F and the amplifier inputs). ``make wired`` runs ``transfer`` on them at commit
+72e018f. The PH2 time constant and the feedback factor are those that the transfer post prints,
+and the extracted figures are the same post on the raw files of the CI run of commit 7637622.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Error, schematic / wired / extracted (%)
+     - PH2 time constant (ns)
+     - Feedback factor
+   * - tt
+     - 0.015 / 0.178 / 0.385
+     - 14.8 / 21.3 / 23.8
+     - 0.466 / 0.394 / 0.378
+   * - ss_cold
+     - 0.063 / 0.510 / 0.984
+     - 17.4 / 24.0 / 26.6
+     - 0.493 / 0.423 / 0.406
+   * - ff_hot
+     - 0.134 / 0.137 / 0.284
+     - 12.9 / 19.2 / 21.6
+     - 0.433 / 0.361 / 0.346
+
+The ground capacitance alone gives 72% of the extracted core's rise in time constant at every
+corner, and about half of its error at tt and ss_cold. At ff_hot the error hardly moves, so the
+extracted core's error there comes from the couplings, not from the settling. A redesign of the
+amplifier and C_H must read 0.10% or less on the wired copies at every corner before it is drawn.
