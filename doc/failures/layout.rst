@@ -87,9 +87,11 @@ Wire loads on the schematic
 The schematic was centred with no room for wiring. The bench copies in ``benches/wired/`` add
 the first drawing's ground capacitance to the schematic, the sum of its extracted wire
 capacitors from each net to VSSA (1.58 pF on the P side and 1.75 pF on the N side, over the
-outputs, X, F and the amplifier inputs). ``make wired`` runs ``transfer`` on them at commit
-72e018f. The PH2 time constant and the feedback factor are those that the transfer post prints,
-and the extracted figures are the same post on the raw files of the CI run of commit 7637622.
+outputs, X, F and the amplifier inputs). ``make wired`` ran ``transfer`` on them at commit
+72e018f, and ``transfer`` ran on the plain schematic at tt at the same commit. The PH2 time
+constant and the feedback factor are those that the transfer post prints. The other schematic
+figures and the extracted ones are the same post on the raw files of the CI run of commit
+7637622.
 
 .. list-table::
    :header-rows: 1
@@ -112,6 +114,7 @@ and the extracted figures are the same post on the raw files of the CI run of co
      - 0.433 / 0.361 / 0.346
 
 The ground capacitance alone gives 72% of the extracted core's rise in time constant at every
-corner, and about half of its error at tt and ss_cold. At ff_hot the error hardly moves, so the
-extracted core's error there comes from the couplings, not from the settling. A redesign of the
-amplifier and C_H must read 0.10% or less on the wired copies at every corner before it is drawn.
+corner, and about half of its error at tt and ss_cold. At ff_hot the error hardly moves, so most
+of the extracted core's error there has another cause, such as the TA coupling above. A redesign
+of the amplifier and C_H must read 0.10% or less on the wired copies at every corner before it is
+drawn.
