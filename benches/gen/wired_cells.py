@@ -81,9 +81,11 @@ def cells():
     amplifier_loads = [(net, reached[net]) for net in IN_AMPLIFIER]
     core_loads = [(net, net) for net in WIRE_PF if net not in IN_AMPLIFIER]
     header = "* Written by benches/gen/wired_cells.py from {}: a bench copy with the first drawing's wire loads.\n"
+    amplifier_text = wired(amplifier, AMPLIFIER, amplifier_loads, set())
+    core_text = wired(core, CORE, core_loads, {AMPLIFIER})
     return {
-        f"{AMPLIFIER}_wired.spice": header.format(amplifier_path) + wired(amplifier, AMPLIFIER, amplifier_loads, set()) + "\n",
-        f"{CORE}_wired.spice": header.format(core_path) + wired(core, CORE, core_loads, {AMPLIFIER}) + "\n",
+        f"{AMPLIFIER}_wired.spice": header.format(amplifier_path) + amplifier_text + "\n",
+        f"{CORE}_wired.spice": header.format(core_path) + core_text + "\n",
     }
 
 
