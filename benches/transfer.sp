@@ -6,7 +6,7 @@ sunwake first integrator charge transfer
 .include support/macro.inc
 
 .param period=390.625n en_edge=2 clk_edge=18 rst_edge=26
-.options reltol=1e-5 abstol=1e-14 vntol=1e-7 method=gear
+.options reltol=1e-5 abstol=1e-14 vntol=1e-7 method=gear klu
 
 * PHASE EDGES
 * Delay from the clock edge that starts the first PH1 to the 50% rise of that PH1 and of the PH2

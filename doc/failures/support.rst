@@ -396,8 +396,13 @@ We tried the following, each judged against CI's runs of 609e513 at the three co
        the same edge.
      - no
    * - ``transfer``: KLU with device bypass
-     - 0.210% at tt against 0.0151%. KLU alone read 0.01505% but saved only about a tenth.
+     - 0.210% at tt against 0.0151%.
      - no
+   * - ``transfer``: KLU alone
+     - A tenth faster on the schematic and on the extracted core. The six runs read 0.01505%,
+       0.06306% and 0.13356% on the schematic (CI of da1f125: 0.01508%, 0.06286%, 0.13359%) and
+       0.3892%, 0.9978% and 0.2837% extracted (0.3892%, 0.9979%, 0.2837%).
+     - yes
    * - ``cmfb``: KLU with device bypass
      - ss_cold settled in 0 cycles instead of 3, and the int1 common-mode error doubled.
      - no
