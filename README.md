@@ -62,6 +62,21 @@ netlist `transfer` reads 0.389%, 0.998% and 0.284% at tt, ss_cold and ff_hot, ag
 wiring capacitance, and the TA plates reach X and F (`doc/failures/layout.rst`). The whole-macro
 benches therefore still simulate the schematic.
 
+`make wired` runs `transfer` at the three corners on bench copies of the first integrator and its
+amplifier that carry the first drawing's extracted ground capacitance on the outputs, X, F and the
+amplifier inputs (1.58 pF on the P side and 1.75 pF on the N side, from CI's extraction of commit
+7637622). The redesign must hold 0.10% on these copies before it is drawn again. The figures below
+are from `make wired` at commit 72e018f, the schematic's tt from `signoff sim` at the same commit,
+and the other schematic and extracted figures from the CI raw files of 7637622 read by the same
+post. The time constant is V1's PH2 settling and the feedback factor is the slope of the amplifier
+input against the output over the same tail.
+
+| corner | error, %: schematic / wired / extracted | PH2 time constant, ns | feedback factor |
+|---|---|---|---|
+| tt | 0.015 / 0.178 / 0.385 | 14.8 / 21.3 / 23.8 | 0.466 / 0.394 / 0.378 |
+| ss_cold | 0.063 / 0.510 / 0.984 | 17.4 / 24.0 / 26.6 | 0.493 / 0.423 / 0.406 |
+| ff_hot | 0.134 / 0.137 / 0.284 | 12.9 / 19.2 / 21.6 | 0.433 / 0.361 / 0.346 |
+
 What is still open is listed in `signoff/pending`. The behavioural model, the sequencer flow and
 the model and logic faults are not built yet.
 
