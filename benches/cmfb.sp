@@ -1,16 +1,13 @@
 sunwake common-mode settling of both integrators after reset
 .include support/macro.inc
 
-.param period=390.625n en_edge=2 clk_edge=18 rst_edge=26 cycles=44
+.param period=390.625n en_edge=2 clk_edge=18 rst_edge=26 cycles=104
 
 * COMMON-MODE STEP
 * The reset precharges every CMFB capacitor to its operating charge, so RST release alone
 * leaves almost no common-mode error. The chip's VREFN is held 20 mV low through the reset and
 * steps to its value at RST release, which moves VOCM1 by 20 mV and VOCM2 by 12.5 mV. Only the
 * refresh capacitors can carry the load gates to the new level.
-* The post judges 40 cycles after RST release, five times the row's limit. A later drift of
-* either common mode is caught by the whole-macro run, whose levels must stay within 10 mV of the
-* bias cell's from VALID to its last bit.
 .param vrefn_dip=20m
 .options method=gear klu
 
@@ -38,7 +35,7 @@ xbias_ref en_bias vrefn ref_vbp1 ref_vbp2 ref_vocm1 ref_vocm2 ref_vy vdda 0 sunw
 
 .save v(clk) v(rst) v(v1p) v(v1n) v(v2p) v(v2n) v(ref_vocm1) v(ref_vocm2)
 
-.tran 5n {(rst_edge+cycles)*period} uic
+.tran 20n {(rst_edge+cycles)*period} uic
 
 .control
 set num_threads=1

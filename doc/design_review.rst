@@ -203,8 +203,7 @@ figures below come from ``signoff sim`` runs of this landing's cells on
        capacitors are 0.25 pF in place of 0.1 pF. After the replica and
        second-amplifier fixes of R11 it reads 2, 3 and 2 cycles at tt,
        ss_cold and ff_hot (21 cycles at ss_cold before them). The dead-CMFB
-       patch read 100 cycles at tt in a run of the same cells, the whole
-       window then judged (40 cycles since R24).
+       patch read 100 cycles at tt in a run of the same cells.
      - tests/test_post.py, and the planted fault tests/faults/cmfb_dead.patch
        in the configuration, which cm_settle must catch.
    * - R5
@@ -367,11 +366,11 @@ named are ``signoff sim`` runs of this landing unless a CI run is named.
      - The system deck runs KLU with device bypass, judged on full runs at
        the three corners. CI of 609e513 still took 44.2 minutes, because
        ``cmfb`` ran after the ``system`` runs and again in the planted fault.
-       ``cmfb`` and ``sleep`` now run KLU, ``cmfb`` judges 40 cycles, the
-       first pass of ``transfer`` takes a 1 ns step, ``system`` stops four
-       cycles after its last bit, and the drawn core's sign-off runs niced.
-       Each change was judged against CI's figures, and five rejected ones
-       are listed (doc/failures/support.rst).
+       ``cmfb``, ``sleep`` and ``transfer`` now run KLU, ``cmfb`` takes a
+       20 ns print step, the first pass of ``transfer`` takes a 1 ns step,
+       ``system`` stops four cycles after its last bit, and the drawn core's
+       sign-off runs niced. Each change was judged against CI's figures, and
+       the rejected ones are listed (doc/failures/support.rst).
      - CI's wall time, in the closing record of each landing.
    * - R25
      - The README, the review and the sleep deck quoted the VDDA current and

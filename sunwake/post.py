@@ -9,7 +9,7 @@ import numpy as np
 from . import measure, rawfile
 
 SETTLED = 0.010     # common mode within 10 mV of the bias cell's VOCM
-CM_CYCLES = 40      # cycles judged after RST falls
+CM_CYCLES = 100     # cycles judged after RST falls
 SAMPLE_LEAD = 10e-9  # read this long before each rising CLK edge, at the end of PH2
 
 # CLOCK EDGES

@@ -39,7 +39,7 @@ def test_a_common_mode_stuck_off_vocm_never_counts_as_settled():
 
 def test_a_record_shorter_than_the_judged_cycles_fails():
     with pytest.raises(measure.MeasureError):
-        post.cmfb(cm_waves(cycles=30), VDD)
+        post.cmfb(cm_waves(cycles=50), VDD)
     waves = cm_waves()
     del waves["v(v2p)"]
     with pytest.raises(KeyError):

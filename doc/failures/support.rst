@@ -421,9 +421,13 @@ We tried the following, each judged against CI's runs of 609e513 at the three co
        at tt on an idle machine.
      - yes
    * - ``cmfb``: 40 judged cycles instead of 100
-     - The 100-cycle runs stayed within the band from cycle 2 or 3 to cycle 100 at every
-       corner, so the count is the same. A later drift of either common mode fails the wake
-       row of ``system``, whose levels must stay within 10 mV from VALID to the last bit.
+     - The counts were the same (2, 3, 2) and CI of da1f125 took 29.5 minutes with it, but the
+       bench must count at least 100 cycles from RST release (design review, R4), so the
+       window went back to 100.
+     - no
+   * - ``cmfb``: a 20 ns print step, so the solver may take steps up to 20 ns between edges
+     - About a tenth faster. Counts 2, 3 and 2, and common modes within 0.02 mV of CI's at the
+       three corners (0.400784, 0.400802 and 0.396946 V for int1).
      - yes
    * - ``system``: stop four cycles after the 256th bit, not 20 us after VALID's limit
      - The same deck up to 114.7 us, so the same waveform. A later VALID would leave too few
