@@ -84,7 +84,7 @@ Performance
 -----------
 
 The figures below come from the transistor schematic in ngspice (junction areas, no wire
-loads), printed by the CI run of commit da1f125 on 2026-12-24. The README holds the same run
+loads), printed by the CI run of commit 1d83c41 on 2026-12-24. The README holds the same run
 with every row of the specification.
 
 .. list-table::

@@ -370,7 +370,8 @@ named are ``signoff sim`` runs of this landing unless a CI run is named.
        20 ns print step, the first pass of ``transfer`` takes a 1 ns step,
        ``system`` stops four cycles after its last bit, and the drawn core's
        sign-off runs niced. Each change was judged against CI's figures, and
-       the rejected ones are listed (doc/failures/support.rst).
+       the rejected ones are listed (doc/failures/support.rst). CI still
+       took 35.0 minutes (1d83c41), and this item is open.
      - CI's wall time, in the closing record of each landing.
    * - R25
      - The README, the review and the sleep deck quoted the VDDA current and

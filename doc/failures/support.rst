@@ -437,3 +437,10 @@ We tried the following, each judged against CI's runs of 609e513 at the three co
      - The macro's seven ``system`` runs keep the eight cores, and the core's runs use the
        cores that the macro's last benches and its fault leave idle.
      - yes
+
+With the kept changes and ``cmfb`` back at 100 cycles, CI of commit 1d83c41 took 2100 s, with two
+or three other simulations on the machine for its first 13 minutes. The ``system`` runs ended
+between 1213 and 1434 s, the three ``cmfb`` runs at 1670 s and the fault's ``cmfb`` runs at 2100 s.
+The sum of the macro's runs before the fault is about 185 minutes of one core, which is 23 minutes
+on eight cores even when perfectly packed, and the fault's 7 minutes come after it. CI therefore
+stays over 30 minutes until a ``cmfb`` run or a ``system`` run costs less. This is open.

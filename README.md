@@ -19,7 +19,7 @@ CLK --> phases (phi1e phi1 phi2e phi2, CMP)      PD --> sequencer (d_cosim or ga
 
 The rows are the specification's, plus the project's own rows `ota_gain`, `switch_stress` and
 `dac_order` and the first DAC states. Every figure below was printed by the CI run of commit
-da1f125 (`.ci/run` on a clean clone with an empty HOME, 2026-12-24, 1770 s,
+1d83c41 (`.ci/run` on a clean clone with an empty HOME, 2026-12-24, 2100 s,
 `build/signoff/sunwake/spec/values.csv` and the `system` logs, SIGNOFF OPEN with 19 of 26 spec
 items passed). tt is 1.8 V and 27 C, ss_cold is ss, 1.62 V and -40 C, ff_hot is ff, 1.98 V and 85 C.
 Every figure comes from the transistor schematic with junction areas and without wire loads.
@@ -58,7 +58,7 @@ bias cell's unloaded levels. Every level is within 10 mV from 7.6 us after PD re
 The drawn first-integrator core (`layout/sunwake_int1.tcl`, `doc/layout_int1.png`) passes DRC in
 the kit's KLayout deck and Magic's full rules, and LVS, and covers 151,400 um2. On its extracted
 netlist `transfer` reads 0.389%, 0.998% and 0.284% at tt, ss_cold and ff_hot, against 0.015%,
-0.063% and 0.134% on the schematic (CI run of commit da1f125). The loop settles too slowly on the
+0.063% and 0.134% on the schematic (CI run of commit 1d83c41). The loop settles too slowly on the
 wiring capacitance, and the TA plates reach X and F (`doc/failures/layout.rst`). The whole-macro
 benches therefore still simulate the schematic.
 
@@ -82,18 +82,20 @@ the model and logic faults are not built yet.
 
 ## Run time
 
-CI on a clean clone with an empty HOME took 29.5 minutes (1770 s) for commit da1f125 on 8 cores.
-The seven whole-macro runs (`system`, wake-up and 256 bits, three corners and four mismatch
-samples) start together and take 17 to 20 minutes. `transfer` runs its corners one after another
-beside them, and `cmfb`, `sleep`, `dac` and `stress` follow in 2 to 6 minutes each. The planted
-dead-CMFB fault then runs `cmfb` again (4 minutes). The drawn core's sign-off runs niced beside the
-macro's, so its three extracted `transfer` runs take the cores that the macro leaves idle and end
-last, at 29 minutes.
+CI on a clean clone with an empty HOME took 35.0 minutes (2100 s) for commit 1d83c41 on 8 cores,
+with two or three other simulations on the machine for its first 13 minutes. That is over the
+30 minutes that CI aims at. The seven whole-macro runs (`system`, wake-up and 256 bits, three
+corners and four mismatch samples) start together and took 20 to 23 minutes. `transfer` runs its
+corners one after another beside them. `cmfb` (6 to 7 minutes, 130 cycles) can start only when the
+`system` runs have ended, and the planted dead-CMFB fault then runs `cmfb` again (7 minutes), so
+those three runs set the wall time. The drawn core's sign-off runs niced beside the macro's and
+ended at 30 minutes. With `cmfb` judging 40 cycles in place of the 100 that its review item asks
+for, the same CI took 29.5 minutes (commit da1f125), and that window was taken back.
 
-The `system` deck runs KLU with device bypass, and `cmfb` and `sleep` run KLU. Device bypass moved
-the `transfer` and `cmfb` figures, and looser time-step control moved the whole-macro figures, so
-neither is used there (doc/failures/support.rst). A 20-cycle slice of conversion can be timed with
-`make slice CORNER=tt`.
+The `system` deck runs KLU with device bypass, and `cmfb`, `sleep` and `transfer` run KLU. Device
+bypass moved the `transfer` and `cmfb` figures, and looser time-step control moved the whole-macro
+figures, so neither is used there (doc/failures/support.rst). A 20-cycle slice of conversion can be
+timed with `make slice CORNER=tt`.
 
 ## Commands
 
