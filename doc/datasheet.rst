@@ -30,7 +30,7 @@ Pins
      - 2.56 MHz conversion clock, 50% duty
    * - PD
      - digital in
-     - power-down, active high; asynchronous entry, synchronised release
+     - power-down, active high, high at power-up; asynchronous entry, synchronised release
    * - DOUT
      - digital out
      - bitstream, launched on the falling CLK edge, to be sampled on the rising edge
@@ -52,7 +52,8 @@ Wake-up and power-down
 
 While PD is high the bias, the phase generator and every clock of the macro are stopped, RST
 holds both integrators and clears the comparator latch, and VALID is low. PD acts at once,
-with or without CLK. After PD falls the sequencer counts rising CLK edges:
+with or without CLK. PD must be high while the supplies come up, because it is the sequencer's
+only reset. After PD falls the sequencer counts rising CLK edges:
 
 .. list-table::
    :header-rows: 1
